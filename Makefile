@@ -1,0 +1,76 @@
+PYTHON ?= python3.11
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+VENV := .venv
+HDL21_VENV := .venv-hdl21
+SIZES := specs/detector_sizes.toml
+
+NETLISTS := build/netlist/detector.spice
+LAYOUTS := build/gds/detector.gds
+
+define timed
+set -e; begin=$$(date +%s); echo "=== $(1)"; $(2); echo "=== $(1) took $$(( $$(date +%s) - begin )) s"
+endef
+
+.PHONY: all venvs netlists layouts guard-ring test signoff check review clean
+
+all: venvs netlists layouts
+
+# VENVS
+venvs: $(VENV)/.done $(HDL21_VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+$(HDL21_VENV)/.done:
+	$(PYTHON) -m venv $(HDL21_VENV)
+	$(HDL21_VENV)/bin/pip install --quiet --upgrade pip
+	$(HDL21_VENV)/bin/pip install --quiet hdl21==7.0.0 ihp-hdl21==7.0.0
+	touch $@
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+build/netlist/detector.spice: generators/detector.py $(SIZES) $(HDL21_VENV)/.done
+	$(HDL21_VENV)/bin/python generators/detector.py --sizes $(SIZES) --out $@
+
+# LAYOUTS
+layouts: $(LAYOUTS)
+
+build/gds/detector.gds: layout/detector.py layout/geometry.py $(SIZES)
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -rd sizes=$(SIZES) -rd out=$@ -r layout/detector.py
+
+# CHECKS
+test: venvs netlists
+	$(VENV)/bin/pytest -q
+
+guard-ring: $(VENV)/.done build/gds/detector.gds
+	$(VENV)/bin/python rules/guard_ring.py build/gds/detector.gds
+
+signoff: all
+	signoff run signoff/deadtime.toml
+
+check: all
+	@$(call timed,tests,$(MAKE) --no-print-directory test)
+	@$(call timed,guard ring,$(MAKE) --no-print-directory guard-ring)
+	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)
+	@echo "=== signoff/pending"
+	@cat signoff/pending
+
+# SECOND PLAN REVIEW
+review: build/netlist/detector.spice
+	mkdir -p build/review
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/review/
+	cd build/review && for deck in idle_pwm load_step_lc; do \
+		PDK=ihp-sg13g2 ngspice -b ../../benches/review/$$deck.sp > $$deck.log 2>&1 || exit 1; \
+		grep -E '^[a-z0-9_]+ += ' $$deck.log; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,123 @@
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+LIMITS = Path("signoff/deadtime.limits.toml")
+FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+
+def corners(limits=LIMITS):
+    data = tomllib.loads(Path(limits).read_text())
+    found = {}
+    for entry in data.get("corner", []):
+        corner = Corner(
+            entry["name"],
+            entry["process"],
+            float(entry["vdd"]),
+            float(entry["temp"]),
+            entry.get("res", "typ"),
+            entry.get("cap", "typ"),
+        )
+        found[corner.name] = corner
+    if not found:
+        raise SpiceError(f"{limits}: no corners")
+    return found
+
+
+def kit_root(kit=KIT):
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit
+    spiceinit = root / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise SpiceError(f"kit {kit!r} has no ngspice set-up under {root}")
+    return root
+
+
+def set_parameters(text, parameters):
+    lines = text.splitlines()
+    missing = set(parameters)
+    for index, line in enumerate(lines):
+        if not line.lower().startswith(".param"):
+            continue
+        for name, value in parameters.items():
+            pattern = re.compile(rf"(?<![\w.]){re.escape(name)}=\S+")
+            if pattern.search(line):
+                line = pattern.sub(f"{name}={value}", line)
+                missing.discard(name)
+        lines[index] = line
+    if missing:
+        raise SpiceError(f"the deck sets no parameter {', '.join(sorted(missing))}")
+    return "\n".join(lines) + "\n"
+
+
+def compose(bench, netlist, corner, parameters=None):
+    text = set_parameters(Path(bench).read_text(), {"vdd": corner.vdd, **(parameters or {})})
+    title, _, rest = text.partition("\n")
+    setup = [
+        f".lib cornerMOShv.lib mos_{corner.process}",
+        f".lib cornerRES.lib res_{corner.res}",
+        f".lib cornerCAP.lib cap_{corner.cap}",
+        f".include {Path(netlist).resolve()}",
+        f".temp {corner.temp}",
+    ]
+    return title + "\n" + "\n".join(setup) + "\n" + rest
+
+
+def figures(log):
+    found = {}
+    for line in log.splitlines():
+        if ERROR.match(line):
+            raise SpiceError(f"ngspice: {line.strip()}")
+        match = FIGURE.match(line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def run(bench, netlist, corner, folder, parameters=None, wanted=(), kit=KIT):
+    root = kit_root(kit)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(root / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    deck = folder / "deck.sp"
+    deck.write_text(compose(bench, netlist, corner, parameters))
+
+    environment = dict(os.environ, PDK=kit, PDK_ROOT=str(root.parent))
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name],
+        cwd=folder,
+        env=environment,
+        capture_output=True,
+        text=True,
+    )
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited with {result.returncode}; see {folder / 'run.log'}")
+
+    found = figures(log)
+    absent = [name for name in wanted if name not in found]
+    if absent:
+        raise SpiceError(f"the run printed no {', '.join(absent)}; see {folder / 'run.log'}")
+    return found

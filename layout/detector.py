@@ -1,0 +1,446 @@
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from geometry import Sheet, active, bridge, channel, cover, guard_ring, pcell, point, row, stub, tie, um  # noqa: E402
+
+# klayout -rd sizes=... -rd out=... defines both names.
+SIZES = tomllib.loads(Path(sizes).read_text())  # noqa: F821
+OUT = Path(out)  # noqa: F821
+
+GAP = 0.5
+CLEAR = 1.0
+TAP = 1.0
+RING = 1.2
+PITCH = 0.65
+SEGMENT_PITCH = 1.4
+EDGE = 0.45
+CAP_SPACE = 1.0
+# Taps stay this far from a transistor's channel, clear of its ThickGateOx.
+TAP_CLEAR = 1.1
+
+LONG_DRAIN = {"m5": "mid_in", "m9": "mid_out", "m7": "vb"}
+CASCODE_SOURCE = {"m6": "mid_in", "m8": "mid_out"}
+ONE_SHOT = [
+    ("window_inverter_p", "window_inverter_n"),
+    ("nor_p_expired", "nor_n_expired"),
+    ("nor_p_pwm", "nor_n_pwm"),
+    ("expiry_p", "expiry_n"),
+    ("delay_p", "delay_n"),
+    ("pwm_inverter_p", "pwm_inverter_n"),
+]
+# Nets on the left strip, the gate and the right strip of each one-finger device.
+TERMINALS = {
+    "window_inverter_p": ("VDD", "window", "window_b"),
+    "window_inverter_n": ("VSS", "window", "window_b"),
+    "nor_p_expired": ("window", "expired", "nor_mid"),
+    "nor_n_expired": ("window", "expired", "VSS"),
+    "nor_p_pwm": ("nor_mid", "PWM", "VDD"),
+    "nor_n_pwm": ("VSS", "PWM", "window"),
+    "expiry_p": ("VDD", "delay", "expired"),
+    "expiry_n": ("VSS", "delay", "expired"),
+    "delay_p": ("VDD", "pwm_b", "delay"),
+    "delay_n": ("delay_tail", "pwm_b", "delay"),
+    "pwm_inverter_p": ("VDD", "PWM", "pwm_b"),
+    "pwm_inverter_n": ("VSS", "PWM", "pwm_b"),
+}
+LOCAL_NETS = {"VDD", "VSS", "nor_mid", "delay_tail"}
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = Sheet(layout, layout.create_cell("detector"))
+cells = {}
+
+
+def size(name):
+    entry = SIZES[name]
+    return entry["kind"], float(entry["width_um"]), float(entry["length_um"]), int(entry.get("fingers", 1))
+
+
+def units(name):
+    count = int(SIZES[name].get("units", 1))
+    if count < 1:
+        raise ValueError(f"{name}: units must be at least 1")
+    return count
+
+
+def transistor(name, single=True):
+    kind, width, length, fingers = size(name)
+    if single and fingers != 1:
+        raise ValueError(f"{name}: the layout wires one finger, the sizes ask for {fingers}")
+    if name not in cells:
+        model = {"nmos": "nmosHV", "pmos": "pmosHV"}[kind]
+        cells[name] = pcell(layout, model, w=um(width), l=um(length), ng=str(fingers))
+    return cells[name]
+
+
+def capacitor(name):
+    _, width, length, _ = size(name)
+    return pcell(layout, "cmim", w=um(width), l=um(length))
+
+
+def centroid(groups):
+    """Unit names in a symmetric order, pairs outwards and odd units in the middle."""
+    counts = {name: units(name) for name in groups}
+    half = []
+    while any(count >= 2 for count in counts.values()):
+        for name in groups:
+            if counts[name] >= 2:
+                half.append(name)
+                counts[name] -= 2
+    middle = [name for name in groups for _ in range(counts[name])]
+    return half + middle + half[::-1]
+
+
+def outer_strips(device):
+    return device.strips()[0], device.strips()[-1]
+
+
+# GATE BIAS REPLICA
+
+m10r = row(top, [transistor("m10r", single=False)], EDGE + 1.2, 1.0, GAP)[0]
+replica_bar = m10r.gate_bar("bottom")
+for drain in m10r.drains:
+    stub(top, drain, replica_bar.center().y)
+spine_bottom = m10r.channel.top + CLEAR
+spine_top = spine_bottom + TAP
+for source in m10r.sources:
+    stub(top, source, spine_bottom + TAP / 2)
+
+# BIAS RESISTOR
+
+# rb_1 is the rightmost segment with vb on its upper head; the string zigzags to the left.
+segments = units("rb")
+_, rb_width, rb_length, _ = size("rb")
+rb_cell = pcell(layout, "rhigh", w=um(rb_width), l=um(rb_length))
+resistors = [top.place(rb_cell, EDGE + 1.0 + (segments - 1 - index) * SEGMENT_PITCH, spine_top + 1.8)
+             for index in range(segments)]
+heads = [resistor.boxes("Metal1")[:2] for resistor in resistors]
+for index in range(segments - 1):
+    end = index % 2
+    bridge(top, heads[index + 1][end], heads[index][end], height=heads[index][end].height())
+vb_head = heads[0][1]
+replica_head = heads[-1][0] if segments % 2 else heads[-1][1]
+
+# CAPACITOR PLACES
+
+# C_detec's top plate drops to Metal2 left of its Metal5 plate.
+drop_x = resistors[0].bbox.right + 1.2
+cdetec_cell = capacitor("cdetec")
+cdetec_left = drop_x + 0.35 + CAP_SPACE - cdetec_cell.dbbox().left
+delay_cell = capacitor("delay_cap")
+
+# DETECTOR INPUT
+
+ring_left = drop_x + 1.2
+ring_bottom = spine_top + 0.8
+input_sheet = Sheet(layout, layout.create_cell("detector_input"), origin=(ring_left, ring_bottom))
+input_cells = [transistor(name) for name in ("m10", "m12", "m11", "m13")]
+row_top = ring_bottom + RING + CLEAR + max(active(cell).height() for cell in input_cells)
+m10, m12, m11, m13 = inputs = row(input_sheet, input_cells, ring_left + RING + CLEAR, row_top, GAP, align="top")
+
+vb_bar = m10.gate_bar()
+window_bars = [m12.gate_bar(), m11.gate_bar()]
+input_sheet.box("Metal1", window_bars[0].left, window_bars[0].bottom, window_bars[1].right, window_bars[1].top)
+window_b_bar = m13.gate_bar()
+
+# m10 VDETEC|s, m12 s|switch_mid, m11 switch_mid|LX, m13 s|VSS
+m10_vdetec, m10_s = outer_strips(m10)
+m12_s, m12_mid = outer_strips(m12)
+m11_mid, m11_lx = outer_strips(m11)
+m13_s, m13_vss = outer_strips(m13)
+bridge(input_sheet, m10_s, m12_s)
+bridge(input_sheet, m12_mid, m11_mid)
+s_y = min(device.channel.bottom for device in inputs) - 0.55
+stub(input_sheet, m10_s, s_y)
+stub(input_sheet, m13_s, s_y)
+input_sheet.box("Metal1", m10_s.left, s_y - 0.15, m13_s.right, s_y + 0.15)
+
+inner = pya.DBox(m10.channel.left - CLEAR, ring_bottom + RING, m13.channel.right + CLEAR, row_top + 1.2)
+outline = inner.enlarged(RING, RING)
+_, ring_metal = guard_ring(top, outline, RING)
+top.insert(input_sheet)
+top.box("Metal1", m13_vss.left, m13_vss.center().y - 0.15, ring_metal.right + 0.2, m13_vss.center().y + 0.15)
+for x in (outline.left + 0.6, outline.right - 0.6):
+    top.box("Metal1", x - 0.3, spine_top - 0.3, x + 0.3, outline.bottom + 0.3)
+
+# CASCODE ROW
+
+cascode_order = ["dummy"] + centroid(["m6", "m8"]) + ["dummy"]
+cascode_cells = [transistor("m6" if name == "dummy" else name) for name in cascode_order]
+track_bottom = outline.top + 0.4
+cascode = row(top, cascode_cells, outline.left, track_bottom + 2 * PITCH + 0.75, GAP)
+cascode_top = max(device.channel.top for device in cascode)
+
+long_order = ["dummy"] + centroid(["m5", "m9", "m7"]) + ["dummy"]
+long_cells = [transistor("m5" if name == "dummy" else name) for name in long_order]
+column_width = max(active(cell).width() for cell in long_cells)
+column_left = (cascode[0].channel.left + cascode[-1].channel.right - column_width) / 2
+mid_out_x = max(cascode[-1].channel.right, column_left + column_width) + 0.9
+mid_in_x = mid_out_x + PITCH
+
+pins = [("VDETEC", point(drop_x), "end"), ("mid_out", point(mid_out_x), "end"), ("mid_in", point(mid_in_x), "end")]
+for name, device in zip(cascode_order, cascode):
+    if name != "dummy":
+        source, drain = outer_strips(device)
+        pins.append((CASCODE_SOURCE[name], source, "above"))
+        if name == "m8":
+            pins.append(("VDETEC", drain, "above"))
+mirror_tracks = channel(top, pins, track_bottom)
+
+cascode_bars = [device.gate_bar() for device in cascode]
+diodes = [outer_strips(device)[1] for name, device in zip(cascode_order, cascode) if name == "m6"]
+gate_line = top.box("Metal1", min([cascode_bars[1].left] + [strip.left for strip in diodes]), cascode_bars[1].bottom,
+                    max([cascode_bars[-2].right] + [strip.right for strip in diodes]), cascode_bars[1].top)
+for strip in diodes:
+    stub(top, strip, gate_line.center().y)
+
+# A tap between the rows keeps the cascode row within the latch-up distance of VDD.
+bus_x = column_left - 0.6
+vdd_line = tie(top, "ntap1", min(cascode[0].channel.left, bus_x - 0.3), cascode_top + TAP_CLEAR,
+               max(cascode[-1].channel.right, column_left + column_width), cascode_top + TAP_CLEAR + TAP)
+for device, bar in ((cascode[0], cascode_bars[0]), (cascode[-1], cascode_bars[-1])):
+    left, right = outer_strips(device)
+    top.box("Metal1", left.left, bar.bottom, right.right, bar.top)
+    stub(top, left, vdd_line.center().y)
+    stub(top, right, vdd_line.center().y)
+
+# LONG UNITS
+
+column = []
+y = vdd_line.top + TAP_CLEAR
+for cell in long_cells:
+    column.append(row(top, [cell], column_left, y, GAP)[0])
+    y = column[-1].channel.top + 1.0
+column_bars = [device.gate_bar() for device in column]
+vb_stack_x = mid_out_x - 0.8
+drain_x = {"mid_in": mid_in_x, "mid_out": mid_out_x, "vb": vb_stack_x}
+reach = {}
+for name, device, bar in zip(long_order, column, column_bars):
+    source, drain = outer_strips(device)
+    top.box("Metal1", bus_x, source.center().y - 0.15, source.right, source.center().y + 0.15)
+    if name == "dummy":
+        top.box("Metal1", source.left, bar.bottom, drain.right, bar.top)
+        stub(top, source, bar.center().y)
+        stub(top, drain, bar.center().y)
+        continue
+    net = LONG_DRAIN[name]
+    y = drain.center().y
+    top.box("Metal1", drain.left, y - 0.15, drain_x[net], y + 0.15)
+    if net == "vb":
+        top.via(vb_stack_x, y, "Metal1", "Metal3", along="x")
+        vb_y = y
+    else:
+        top.via(drain_x[net], y, along="x")
+        reach[net] = max(reach.get(net, y), y)
+for net in ("mid_in", "mid_out"):
+    top.wire("Metal2", drain_x[net], mirror_tracks[net], drain_x[net], reach[net])
+
+real_bars = [bar for name, bar in zip(long_order, column_bars) if name != "dummy"]
+pgate_x = real_bars[0].center().x
+for bar in real_bars:
+    top.via(pgate_x, bar.center().y, along="x")
+top.via(pgate_x, gate_line.center().y, along="x")
+top.wire("Metal2", pgate_x, gate_line.center().y, pgate_x, real_bars[-1].center().y)
+column_top = max(device.channel.top for device in column)
+
+# GATE BIAS ROUTES
+
+m10_gate_x = vb_bar.center().x
+top.via(m10_gate_x, vb_bar.center().y, "Metal1", "Metal3", along="x")
+top.via(vb_head.center().x, vb_head.center().y, "Metal1", "Metal3", along="x")
+top.path("Metal3", [(vb_head.center().x, vb_head.center().y), (vb_head.center().x, vb_y), (vb_stack_x, vb_y)])
+top.wire("Metal3", m10_gate_x, vb_bar.center().y, m10_gate_x, vb_y)
+
+replica_x = EDGE / 2 + 0.2
+top.box("Metal1", replica_x - 0.15, replica_bar.bottom, replica_bar.left, replica_bar.top)
+top.via(replica_x, replica_bar.center().y, along="x")
+top.via(replica_head.center().x, replica_head.center().y, along="x")
+top.path("Metal2", [(replica_head.center().x, replica_head.center().y), (replica_x, replica_head.center().y),
+                    (replica_x, replica_bar.center().y)])
+
+# VDETEC
+
+vdetec_y = vb_bar.center().y
+stub(top, m10_vdetec, vdetec_y)
+top.via(m10_vdetec.center().x, vdetec_y)
+top.wire("Metal2", m10_vdetec.center().x, vdetec_y, m10_vdetec.center().x, mirror_tracks["VDETEC"])
+
+# NMOS MIRROR AND DELAY SOURCE
+
+# window and window_b climb on Metal3 between the mirror's tracks and this group.
+window_x = mid_in_x + 0.9
+window_b_x = window_x + PITCH
+ibias_cells = [transistor("m4"), transistor("m3", single=False), transistor("delay_source", single=False)]
+ibias_top = spine_top + CLEAR + max(active(cell).height() for cell in ibias_cells)
+m4, m3, delay_source = row(top, ibias_cells, max(outline.right + CLEAR, window_b_x + 0.9), ibias_top, GAP, align="top")
+ibias_bars = [device.gate_bar() for device in (m4, m3, delay_source)]
+ibias_line = top.box("Metal1", ibias_bars[0].left, ibias_bars[0].bottom, ibias_bars[-1].right, ibias_bars[-1].top)
+for device in (m3, delay_source):
+    for source in device.sources:
+        stub(top, source, spine_bottom + TAP / 2)
+for drain in m3.drains:
+    stub(top, drain, ibias_line.center().y)
+
+# m4 pgate|VSS; pgate rises on Metal4 to the right end of the cascode gate line.
+m4_pgate, m4_vss = outer_strips(m4)
+stub(top, m4_vss, spine_bottom + TAP / 2)
+riser_x = m4_pgate.center().x
+landing_x = gate_line.right - 0.2
+if abs(landing_x - m10_gate_x) < 1.0:
+    raise RuntimeError("the pgate landing falls on the vb riser")
+top.via(riser_x, m4_pgate.center().y, "Metal1", "Metal4")
+top.via(landing_x, gate_line.center().y, "Metal1", "Metal4", along="x")
+top.path("Metal4", [(riser_x, m4_pgate.center().y), (riser_x, gate_line.center().y), (landing_x, gate_line.center().y)])
+
+tail_y = delay_source.channel.center().y
+for drain in delay_source.drains:
+    top.via(drain.center().x, tail_y)
+top.wire("Metal2", delay_source.drains[0].center().x, tail_y, delay_source.drains[-1].center().x, tail_y)
+
+# ONE-SHOT
+
+oneshot_left = max(window_b_x + 0.9, cascode[-1].channel.right + 0.62 + CLEAR + 1.5)
+tie_bottom = ibias_line.top + 0.85
+stage_x = []
+x = oneshot_left
+for p_name, n_name in ONE_SHOT:
+    stage_x.append(x)
+    x += max(active(transistor(p_name)).width(), active(transistor(n_name)).width()) + GAP
+oneshot_right = x - GAP
+
+# delay_cap stands right of C_detec and of the delay stage, level with the one-shot, so
+# that the delay node stays short.
+delay_stage_x = stage_x[[p_name for p_name, _ in ONE_SHOT].index("delay_p")]
+delay_left = max(cdetec_left + cdetec_cell.dbbox().right + CAP_SPACE, delay_stage_x) - delay_cell.dbbox().left
+delay_drop_x = delay_left + delay_cell.dbbox().center().x
+
+n_row = {n_name: row(top, [transistor(n_name)], left, tie_bottom + TAP + CLEAR, GAP)[0]
+         for (_, n_name), left in zip(ONE_SHOT, stage_x)}
+track_nets = {net for nets in TERMINALS.values() for net in nets} - LOCAL_NETS
+oneshot_track_bottom = max(device.channel.top for device in n_row.values()) + 1.0
+p_bottom = oneshot_track_bottom + (len(track_nets) - 1) * PITCH + 1.0
+p_row = {p_name: row(top, [transistor(p_name)], left, p_bottom, GAP)[0] for (p_name, _), left in zip(ONE_SHOT, stage_x)}
+
+width = max(max(oneshot_right, m10r.channel.right, delay_source.channel.right) + 1.2,
+            delay_left + delay_cell.dbbox().right + 0.3)
+strap_x = width - 0.4
+
+pins = [("window", point(window_x), "end"), ("window_b", point(window_b_x), "end"),
+        ("PWM", point(width), "end"), ("delay", point(delay_drop_x), "end")]
+for name, device in list(p_row.items()) + list(n_row.items()):
+    side = "above" if name in p_row else "below"
+    left_net, gate_net, right_net = TERMINALS[name]
+    pins.append((gate_net, device.gate_bar("bottom" if side == "above" else "top"), side))
+    for net, strip in zip((left_net, right_net), outer_strips(device)):
+        if net in track_nets:
+            pins.append((net, strip, side))
+oneshot_tracks = channel(top, pins, oneshot_track_bottom)
+
+bridge(top, outer_strips(p_row["nor_p_expired"])[1], outer_strips(p_row["nor_p_pwm"])[0])
+tie_metal = tie(top, "ptap1", min(oneshot_left, m3.channel.left) - 0.5, tie_bottom, strap_x + 0.3, tie_bottom + TAP)
+p_top = max(device.channel.top for device in p_row.values())
+p_vdd = top.box("Metal1", oneshot_left - 0.3, p_top + 0.5, strap_x + 0.3, p_top + 0.85)
+for name, device in list(p_row.items()) + list(n_row.items()):
+    rail = p_vdd if name in p_row else tie_metal
+    for net, strip in zip((TERMINALS[name][0], TERMINALS[name][2]), outer_strips(device)):
+        if net in ("VDD", "VSS"):
+            stub(top, strip, rail.center().y)
+
+# delay_tail
+tail = outer_strips(n_row["delay_n"])[0]
+top.via(tail.center().x, tail.center().y)
+top.path("Metal2", [(tail.center().x, tail.center().y), (tail.center().x, tail_y), (delay_source.drains[-1].center().x, tail_y)])
+
+# window and window_b
+exit_y = window_b_bar.center().y
+window_bar = window_bars[1]
+top.via(window_bar.center().x, exit_y, along="x")
+top.path("Metal2", [(window_bar.center().x, exit_y), (window_bar.center().x, exit_y + PITCH), (window_x, exit_y + PITCH)])
+top.via(window_b_bar.center().x, exit_y, along="x")
+top.wire("Metal2", window_b_bar.center().x, exit_y, window_b_x, exit_y)
+for net, x, y in (("window", window_x, exit_y + PITCH), ("window_b", window_b_x, exit_y)):
+    top.via(x, y, "Metal2", "Metal3")
+    top.via(x, oneshot_tracks[net], "Metal2", "Metal3")
+    top.wire("Metal3", x, y, x, oneshot_tracks[net])
+
+# LX
+
+top.via(m11_lx.center().x, m11_lx.center().y)
+lx_bottom = replica_bar.bottom
+top.wire("Metal2", m11_lx.center().x, m11_lx.center().y, m11_lx.center().x, lx_bottom)
+
+# WELLS, IMPLANTS AND RAILS
+
+# One ThickGateOx and one pSD box per group merge the PCells' own, whatever their spacing.
+for group in ([m10r], inputs, [m4, m3, delay_source], list(n_row.values()), list(p_row.values()), cascode, column):
+    cover(top, "ThickGateOx", group)
+for group in (cascode, column, list(p_row.values())):
+    cover(top, "pSD", group)
+
+rail_bottom = max(column_top + TAP_CLEAR + 0.1, p_vdd.top + 0.6, vb_head.top + 1.0)
+rail_metal = tie(top, "ntap1", 0.0, rail_bottom, width, rail_bottom + TAP)
+spine_metal = tie(top, "ptap1", 0.0, spine_bottom, width, spine_top)
+top.wire("Metal1", bus_x, vdd_line.center().y, bus_x, rail_metal.center().y, 0.4)
+top.wire("Metal1", strap_x, p_vdd.center().y, strap_x, rail_metal.center().y, 0.4)
+top.wire("Metal1", strap_x, spine_metal.center().y, strap_x, tie_metal.center().y, 0.4)
+
+mirror_well = cover(top, "NWell", cascode + column)
+oneshot_well = cover(top, "NWell", list(p_row.values()))
+top.box("NWell", mirror_well.left, mirror_well.bottom, mirror_well.right, rail_bottom + TAP)
+top.box("NWell", oneshot_well.left, oneshot_well.bottom, oneshot_well.right, rail_bottom + TAP)
+top.box("NWell", mirror_well.right - 0.1, oneshot_well.bottom, oneshot_well.left + 0.1, rail_bottom + TAP)
+
+# C_DETEC
+
+cdetec = top.place(cdetec_cell, cdetec_left, replica_bar.bottom - cdetec_cell.dbbox().bottom)
+cdetec_plate = cdetec.boxes("Metal5")[0]
+cdetec_top_plate = cdetec.boxes("TopMetal1")[0]
+vdetec_drop = top.place(pcell(layout, "via_stack", b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2),
+                        drop_x, mirror_tracks["VDETEC"])
+pad = max(vdetec_drop.boxes("TopMetal1"), key=lambda item: item.area())
+tab_y = min(max(pad.center().y, cdetec_top_plate.bottom + 0.82), cdetec_top_plate.top - 0.82)
+top.box("TopMetal1", pad.left, min(pad.bottom, tab_y - 0.82), pad.right, max(pad.top, tab_y + 0.82))
+vdetec_tab = top.box("TopMetal1", pad.left, tab_y - 0.82, cdetec_top_plate.left + 1.0, tab_y + 0.82)
+
+vdd_drop_x = min(max(pgate_x, cdetec_plate.left + 1.5), cdetec_plate.right - 1.5)
+top.place(pcell(layout, "via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns=3, vn_rows=3),
+          vdd_drop_x, rail_metal.center().y)
+top.box("Metal5", vdd_drop_x - 1.0, cdetec_plate.top - 0.5, vdd_drop_x + 1.0, rail_metal.center().y + 0.6)
+
+# DELAY CAPACITOR
+
+delay_y = oneshot_tracks["delay"]
+delay_cap = top.place(delay_cell, delay_left, delay_y + 0.35 + CAP_SPACE - delay_cell.dbbox().bottom)
+delay_plate = delay_cap.boxes("Metal5")[0]
+top.via(delay_drop_x, delay_y, "Metal2", "Metal5", along="x")
+delay_drop = top.place(pcell(layout, "via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_columns=1, vn_rows=1),
+                       delay_drop_x, delay_y)
+pad = max(delay_drop.boxes("TopMetal1"), key=lambda item: item.area())
+top.box("TopMetal1", pad.left, pad.bottom, pad.right, delay_cap.boxes("TopMetal1")[0].bottom + 1.0)
+
+vss_x, vss_y = delay_plate.right - 0.5, delay_plate.bottom - 0.7
+top.box("Metal5", delay_plate.right - 1.0, vss_y - 0.5, delay_plate.right, delay_plate.bottom + 0.3)
+top.via(vss_x, vss_y, "Metal4", "Metal5")
+top.via(vss_x, tie_metal.center().y, "Metal1", "Metal4", along="x")
+top.wire("Metal4", vss_x, tie_metal.center().y, vss_x, vss_y)
+
+# PORT LABELS
+
+top.label("Metal1", "VDD", rail_metal.left + 1.0, rail_metal.center().y)
+top.label("Metal1", "VSS", spine_metal.left + 1.0, spine_metal.center().y)
+top.label("Metal1", "IBIAS", ibias_line.right - 0.3, ibias_line.center().y)
+top.label("Metal2", "PWM", width - 0.2, oneshot_tracks["PWM"])
+top.label("Metal2", "LX", m11_lx.center().x, lx_bottom + 0.2)
+top.label("TopMetal1", "VDETEC", vdetec_tab.center().x, vdetec_tab.center().y)
+
+boundary = top.rect("prBoundary", top.cell.dbbox())
+OUT.parent.mkdir(parents=True, exist_ok=True)
+layout.write(str(OUT))
+print(f"detector {boundary.width():.2f} um x {boundary.height():.2f} um = {boundary.area():.0f} um2")

@@ -1,0 +1,38 @@
+# azuvane
+
+azuvane sizes, draws and signs off the analog dead-time controller of a synchronous buck converter
+(3.3 V in, 1.8 V out, 1 MHz, 0.1 A to 0.6 A) on IHP SG13G2 thick-oxide devices. The controller
+regulates the dead time of the Lx falling edge by watching the undershoot on Lx.
+
+The first block is the undershoot detector with its on-off switch. The design note is in
+`doc/design.rst` and the project's review table in `doc/design_review.rst`.
+
+## Getting started
+
+On a fresh machine, from the project's root:
+
+```sh
+make          # sets up both venvs, writes the netlists and draws the layouts
+make check    # the tests, the guard-ring rule and the sign-off run, then the pending list
+```
+
+`make` builds into `build/`. Nothing generated is committed.
+
+## Tools
+
+The project needs these tools on PATH, as installed on the team's machines:
+
+| tool | used for |
+|---|---|
+| python3.11 | the `azuvane` package and the Hdl21 generators, each in a venv that `make` creates |
+| ngspice | the benches and device tables |
+| klayout | the layouts, with the SG13_dev PCells of the kit |
+| magic, netgen | extraction and LVS inside the sign-off run |
+| signoff | the project's sign-off |
+
+The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
+
+`signoff run signoff/deadtime.toml` judges the built cells against the locked specification in
+`signoff/deadtime.limits.toml`. The last line of its run is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, which lists
+each part of the controller not built or not met yet.
