@@ -21,7 +21,7 @@ def frame(outer, width):
     return db.Region(outer) - db.Region(inner)
 
 
-def build(path, width=1.0, gap=False, subcell=True, label="VSS", dbu=0.001):
+def build(path, width=1.0, gap=False, subcell=True, label="VSS", notch=None, dbu=0.001):
     layout = db.Layout()
     layout.dbu = dbu
     top = layout.create_cell("detector")
@@ -36,6 +36,8 @@ def build(path, width=1.0, gap=False, subcell=True, label="VSS", dbu=0.001):
     ring = frame(outer.to_itype(dbu), round(width / dbu))
     if gap:
         ring -= db.Region(db.DBox(5.0, -1.0, 5.5, 3.0).to_itype(dbu))
+    if notch is not None:
+        ring -= db.Region(notch.to_itype(dbu))
     for layer in (ACTIV, PSD, METAL1):
         top.shapes(layers[layer]).insert(ring)
     top.shapes(layers[CONT]).insert(db.DBox(0.4, 4.0, 0.56, 4.16))
@@ -49,7 +51,7 @@ def problems(path):
 
 
 def test_closed_ring_passes(tmp_path):
-    assert problems(build(tmp_path / "ring.gds")) == []
+    assert problems(build(tmp_path / "ring.gds", width=1.2)) == []
 
 
 def test_ring_one_micron_wide_passes(tmp_path):
@@ -58,7 +60,12 @@ def test_ring_one_micron_wide_passes(tmp_path):
 
 def test_ring_just_under_one_micron_fails(tmp_path):
     found = problems(build(tmp_path / "ring.gds", width=0.99))
-    assert found and all("under 1.0 um" in problem for problem in found)
+    assert found and all("ring 0.990 um wide" in problem and "under 1.0 um" in problem for problem in found)
+
+
+def test_wide_ring_with_one_narrow_side_fails(tmp_path):
+    found = problems(build(tmp_path / "ring.gds", width=1.5, notch=db.DBox(10.5, 3.0, 11.5, 7.0)))
+    assert found and all("ring 0.500 um wide" in problem for problem in found)
 
 
 def test_ring_with_gap_fails(tmp_path):
