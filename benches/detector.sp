@@ -1,7 +1,7 @@
 * detector open-loop bench
 
 * OPERATING POINT
-* vdd and iload come from the corner and the row; these are the defaults for a run by hand.
+* vdd and iload come from the corner and the row. These are the defaults for a run by hand.
 .param vdd=3.3 iload=0.1
 .param tsw=1u inductor=10u vout=1.8
 .param duty={vout/vdd}
