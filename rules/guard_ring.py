@@ -96,10 +96,10 @@ def check(path, cell="detector_input", width_um=1.0, net="VSS"):
 
     ring = (flat(layout, top, ACTIV) & flat(layout, top, PSD)) - flat(layout, top, NWELL)
     limit = round(width_um / layout.dbu)
+    inner = layout.cell(layout.cell_by_name(cell))
     problems = []
     rings = []
     for transformation in found:
-        inner = layout.cell(layout.cell_by_name(cell))
         devices = flat(layout, inner, ACTIV, transformation) - ring
         if devices.is_empty():
             devices = db.Region(inner.bbox().transformed(transformation))
