@@ -1,0 +1,5 @@
+import sys
+
+from azuvane.cli import main
+
+sys.exit(main())

@@ -1,0 +1,24 @@
+import argparse
+import importlib
+import sys
+
+COMMANDS = {
+    "tables": ("azuvane.tables", "ngspice DC sweeps of the thick-oxide devices into build/tables"),
+    "size": ("azuvane.size", "sizes the detector from the tables and writes sizes and predictions"),
+    "compare": ("azuvane.compare", "predicted figures beside their ngspice figures"),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="azuvane")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, (module_name, summary) in COMMANDS.items():
+        module = importlib.import_module(module_name)
+        module.add_arguments(commands.add_parser(name, help=summary, description=summary))
+    args = parser.parse_args(argv)
+    module = importlib.import_module(COMMANDS[args.command][0])
+    return module.command(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
