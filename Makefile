@@ -5,7 +5,9 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 VENV := .venv
 HDL21_VENV := .venv-hdl21
-SIZES := specs/detector_sizes.toml
+TABLES := build/tables/.done
+SIZES := build/sizing/sizes.json
+SPECS := specs/operating_point.toml specs/detector.toml
 
 NETLISTS := build/netlist/detector.spice
 LAYOUTS := build/gds/detector.gds
@@ -14,9 +16,9 @@ define timed
 set -e; begin=$$(date +%s); echo "=== $(1)"; $(2); echo "=== $(1) took $$(( $$(date +%s) - begin )) s"
 endef
 
-.PHONY: all venvs netlists layouts guard-ring test signoff check review clean
+.PHONY: all venvs tables sizing netlists layouts compare-schematic guard-ring test signoff check review clean
 
-all: venvs netlists layouts
+all: venvs tables sizing netlists layouts compare-schematic
 
 # VENVS
 venvs: $(VENV)/.done $(HDL21_VENV)/.done
@@ -33,18 +35,35 @@ $(HDL21_VENV)/.done:
 	$(HDL21_VENV)/bin/pip install --quiet hdl21==7.0.0 ihp-hdl21==7.0.0
 	touch $@
 
+# DEVICE TABLES
+tables: $(TABLES)
+
+$(TABLES): azuvane/tables.py azuvane/spice.py signoff/deadtime.limits.toml $(VENV)/.done
+	$(VENV)/bin/azuvane tables --out build/tables
+	touch $@
+
+# SIZING
+sizing: $(SIZES)
+
+$(SIZES): $(TABLES) $(SPECS) azuvane/size.py azuvane/lookup.py $(wildcard azuvane/sizing/*.py)
+	$(VENV)/bin/azuvane size --out build/sizing
+
 # NETLISTS
 netlists: $(NETLISTS)
 
-build/netlist/detector.spice: generators/detector.py $(SIZES) $(HDL21_VENV)/.done
+build/netlist/detector.spice: generators/detector.py azuvane/sizing/sizes.py $(SIZES) $(HDL21_VENV)/.done
 	$(HDL21_VENV)/bin/python generators/detector.py --sizes $(SIZES) --out $@
 
 # LAYOUTS
 layouts: $(LAYOUTS)
 
-build/gds/detector.gds: layout/detector.py layout/geometry.py $(SIZES)
+build/gds/detector.gds: layout/detector.py layout/geometry.py azuvane/sizing/sizes.py $(SIZES)
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -rd sizes=$(SIZES) -rd out=$@ -r layout/detector.py
+
+# PREDICTED AGAINST NGSPICE
+compare-schematic: $(SIZES) $(NETLISTS)
+	$(VENV)/bin/azuvane compare --schematic
 
 # CHECKS
 test: venvs netlists

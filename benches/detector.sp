@@ -141,7 +141,8 @@ reset
 tran 1n 2u
 meas tran q4 integ i(vhold) from=1u to=2u
 let switch_vgs = v(xdut.window) - v(lx)
-meas tran switch_vgs_max_v max switch_vgs from=1u to=2u
+meas tran vgs_peak max switch_vgs from=1u to=2u
+echo "switch_vgs_max_v = $&vgs_peak"
 let guess = $t4 + q4 * ( $t3 - $t4 ) / ( q4 - $q3 )
 set balance = "$&guess"
 let result = 1e9*guess

@@ -54,17 +54,18 @@ Circuit
      - role
    * - NMOS mirror
      - M3 (diode on IBIAS), M4
-     - takes the 1 uA bias down to about 50 nA. M4 is 0.75 um wide against M3's 20 um, which
-       gives 51 nA at tt once M4's higher drain voltage is counted.
+     - takes the 1 uA bias down to about 50 nA. The sizer sets M4's width against M3's 20 um
+       with M4's real drain voltage counted.
    * - PMOS mirror
      - M5 and M6 (input), M9 and M8 (output to v_detec), M7 (output to V_B)
      - self-cascode mirror. The long units M5, M7 and M9 have their sources on VDD, the wide
        units M6 and M8 act as cascodes, so M9 keeps its current with v_detec within about
        0.3 V of VDD. M5, M8 and M9 are two units each, M7 is one.
    * - gate bias
-     - M10R, R_B
+     - M10R, R_B, C_B
      - M7 drives I_B, about half of I_M9, through R_B (four rhigh segments, about 300 kOhm)
-       into the diode-connected replica M10R, so V_B = V_GS,rep + I_B R_B.
+       into the diode-connected replica M10R, so V_B = V_GS,rep + I_B R_B. C_B, a MIM from V_B
+       to VSS, holds V_B while the Lx edges pull at M10's gate.
    * - detector
      - M10, C_detec
      - M10 discharges C_detec while Lx is below ground. C_detec is a 2 pF MIM returned to VDD.
@@ -77,32 +78,153 @@ Circuit
      - opens the switch at the PWM falling edge for about 60 ns. The starved inverter's
        pull-down mirrors IBIAS, so the window follows the bias current.
 
-Sizes are hand-set in ``specs/detector_sizes.toml`` until the sizing equations replace them.
+The sizer sets M4, M10, the replica M10R, C_B, C_detec and delay_cap. The mirror units, R_B,
+the switch and the one-shot's logic are fixed choices held in the sizer's table of hand-chosen
+devices.
+
+Sizing
+------
+
+``azuvane size`` reads the operating point (``specs/operating_point.toml``) and the detector's
+targets (``specs/detector.toml``), looks every device up in the ngspice tables at its real
+terminal voltages, and writes ``build/sizing/sizes.json`` and ``build/sizing/predicted.json``.
+The generator and the layout read the sizes from there. The symbols below are those of
+``azuvane/sizing/detector.py``.
+
+Device tables
+~~~~~~~~~~~~~
+
+``azuvane tables`` sweeps sg13_hv_nmos and sg13_hv_pmos at each locked corner and temperature.
+Each run has its own folder, the kit's ``.spiceinit`` and one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - axis
+     - points
+   * - vgs
+     - 0 V to 2 V by 50 mV, then to 4.8 V by 100 mV
+   * - vds
+     - 0 V to 4.8 V in 23 steps, 25 mV apart near 0 V
+   * - vsb
+     - -1.5 V to 0.5 V by 100 mV, then 0.75 V, 1 V and 1.5 V
+   * - length
+     - 0.45, 0.5, 1, 2, 4 and 8 um
+   * - finger width
+     - 0.3, 1, 3 and 10 um
+
+The tables hold the drain terminal current ``id``, the channel current ``ich`` (PSP's ids,
+without the junctions), gm, gds, cgg, the drain junction capacitance ``cjd`` and V_T, all per
+um of width. The PMOS is tabled in magnitudes. A second table holds the drain current with
+the gate and body at the source for V_DS from -2 V to 0 V, which is Q2's clamp with its gate
+off, for one finger and for fingers that share a drain. The passives hold rhigh's resistance
+and the MIM's capacitance at the corner's ``res`` and ``cap`` sections. The lookup
+interpolates four points an axis, in asinh of the current along vgs, vsb, length and width and
+in plain current along vds. The tables need abstol at 1e-18 A, since the default of 1 pA left
+weak-inversion currents up to 40 % off.
+
+Mirror
+~~~~~~
+
+``vgs3`` is M3's gate voltage at ``bias_na``. ``i_m4`` is M4's drain current at ``vgs3`` with
+its drain on ``gate``, the PMOS gate that the self-cascode M5 and M6 need to pass ``i_m4``.
+``i_m9`` is the current of M9 under its cascode M8, with M8's drain on v_detec, held 1 V below
+VDD as in the bench. The sizer scales M4 until ``i_m9`` is 50 nA at tt.
 
 Gate bias and the off state
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The replica sets how far V_B sits below M10's threshold. With both devices in weak
-inversion, M10's current with S at ground is
+    vb = V_GS,rep(i_b) + i_b * r_b
 
-    I_off = I_B * (S_10 / S_rep) * exp(I_B * R_B / (n * U_T))
+``i_b`` is M7's current at its real drain voltage, ``r_b`` the four rhigh segments at the
+corner. M10's current with S at ground is ``off_a``, its drain current at V_GS = ``vb`` and
+V_SB = 0, and ``m10_off_pct = 100 * off_a / i_m9``. With both devices in weak inversion
 
-where S is W/L. The ratio to I_M9 therefore does not depend on the corner to first order, and
-the replica is 167 times as wide as M10 at the same length. R_B adds about 9 mV at tt. The
-same V_B puts M10 well into strong inversion once its source follows Lx to the clamp
-voltage, since its gate-source voltage then grows by the clamp depth and the forward-biased
-source junction lowers its threshold.
+    off_a = i_b * (S_10 / S_rep) * exp(i_b * r_b / (n * U_T))
+
+so the share does not depend much on the corner. The sizer widens the replica until the worst
+locked corner sits at 0.5 %, half the 1 % limit. The same ``vb`` puts M10 well into strong
+inversion once its source follows Lx to the clamp, since its gate-source voltage grows by the
+clamp depth and the forward-biased source junction lowers its threshold.
+
+Lx levels
+~~~~~~~~~
+
+    i_peak = iload + (VDD - V_out) * D * T_sw / (2 * L),   D = V_out / VDD
+
+``vclamp`` is the drain voltage at which Q2, off, carries ``-i_peak`` in the junction table.
+``vtail = -i_peak / gds``, with gds of Q2 at V_GS = VDD and V_DS = 0, where the device is
+symmetric and may be taken either way round. Until the power stage is sized, Q2 is 1000
+single-finger devices of 10 um, as in the bench.
+
+M10 at its real terminals
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+During the undershoot M10's source node S and the node between M12 and M11 sit below ground.
+Every diffusion on them conducts from the body, and M13 conducts backwards with its gate at
+0 V, so the switch carries several times M10's current. ``m10_current`` solves Kirchhoff's law
+at both nodes with the channel currents ``ich`` of M11 and M12 at their real gate, drain and
+body voltages, the junction currents from the tables at V_DS = 0, M13's current from the
+junction table and M10's drain current. At tt and 0.6 A S sits 0.15 V above Lx, which takes a
+quarter off M10's current. The balance uses M10's drain current, not its source current.
+
+Fit of k' and V_T
+~~~~~~~~~~~~~~~~~
+
+``fit_square_law`` fits the root of M10's drain current over ``fit_span_v`` (0.3 V) of V_GS
+around the clamp point, at the real body bias and drain voltage, so that
+
+    I = (1/2) * k_prime * (W/L) * (V_GS - vt)^2
+
+The fit check of ``compare`` holds the fitted law against the table at the clamp point.
 
 Balance
 ~~~~~~~
 
-Over one period,
+``undershoot_time`` solves the balance over one period
 
-    I_M9 * T_sw = <I_M10,clamp> * t_u + I_M10,on * (t_window - t_u - t_q2)
+    i_m9 * T_sw = (1/2) * k_prime * (W/L) * (vgs_clamp - vt)^2 * t_u
+                  + tail_a * (open_s - t_u) + edge_c
 
-The first term is M10's charge while Lx sits at the clamp voltage, the second its charge for
-the rest of the window while Q2 conducts and Lx sits at -i_L R_on. The sizing equations of the
-next part write this balance from the device tables.
+for the undershoot time t_u. The first term is the clamp, in the square law with the 1/2
+written in the balance itself. ``tail_a`` is M10's current with Lx at ``vtail`` while Q2
+conducts, and ``open_s = t_window - t_q2 - 2 * t_edge`` is the time that the window stays open
+outside the undershoot and its edges. ``edge_c`` is M10's charge on the two 1 ns Lx ramps of
+the bench, summed from ``m10_current`` at nine levels on each. The tail share is
+
+    tail_share_pct = 100 * (tail_a - off_a) * t_window / (i_m9 * T_sw)
+
+and the sizer holds it below 10 % at every locked corner. M10's width centres t_u over every
+locked corner and load between 2 ns and 15 ns on a log scale, the bounds of the
+detector_balance row.
+
+V_B hold
+~~~~~~~~
+
+The Lx fall of about 4 V reaches V_B through M10's gate capacitance. R_B keeps the replica's
+capacitance off V_B, so without C_B the step came through almost whole (``make`` runs of the
+schematic at tt showed V_B falling from 0.37 V to 0.07 V and recovering over tens of
+nanoseconds), and the balance came out 60 % longer than the static one.
+
+    C_B = cgg_M10 * (VDD - vclamp) / vb_kick
+
+with ``vb_kick`` at 20 mV. That puts C_B near 0.6 pF.
+
+Window and supply current
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+    t_window = (C_node * VDD - (C_node + C_tail) * V_trip) / I_sink
+
+``C_node`` is delay_cap with the expiry inverter's gates and the drains on the delay node,
+``C_tail`` the node between delay_n and delay_source, which rests at 0 V and takes its share
+of the charge as the window opens. ``I_sink`` is delay_source's current at ``vgs3``, and
+``V_trip`` the expiry inverter's switching point from the tables. The sizer sets delay_cap for
+60 ns at tt.
+
+The cell's VDD current is the bias, ``i_m4``, ``i_m9`` and ``i_b``, plus the charge drawn each
+period: the delay node's recharge, the expiry inverter's and the logic's current while the
+delay node falls, the logic's own nodes, and the charge that the NOR gives M11 and M12 when Lx
+pulls their channels to the clamp.
 
 Window
 ~~~~~~

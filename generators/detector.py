@@ -1,6 +1,5 @@
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 import hdl21 as h
@@ -8,6 +7,10 @@ from hdl21.prefix import µ
 from hdl21.primitives import MosFamily, MosType, MosVth
 from ihp_hdl21.pdk_data import IhpCapParams, IhpMosHvParams, IhpResParams
 from ihp_hdl21.primitives.prim_dicts import caps, ress, xtors
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from azuvane.sizing.sizes import DETECTOR, read  # noqa: E402
 
 NMOS = xtors[("HV_NMOS", MosType.NMOS, MosVth.STD, MosFamily.IO)]
 PMOS = xtors[("HV_PMOS", MosType.PMOS, MosVth.STD, MosFamily.IO)]
@@ -27,7 +30,7 @@ def device(size):
         params = IhpMosHvParams(
             w=micro(size["width_um"]),
             l=micro(size["length_um"]),
-            ng=int(size.get("fingers", 1)),
+            ng=size["fingers"],
         )
         return (NMOS if kind == "nmos" else PMOS)(params)
     if kind == "rhigh":
@@ -35,13 +38,6 @@ def device(size):
     if kind == "cmim":
         return CMIM(IhpCapParams(w=micro(size["width_um"]), l=micro(size["length_um"])))
     raise ValueError(f"unknown device kind {kind!r}")
-
-
-def units(sizes, name):
-    count = int(sizes[name].get("units", 1))
-    if count < 1:
-        raise ValueError(f"{name}: units must be at least 1")
-    return count
 
 
 def detector(sizes):
@@ -56,7 +52,7 @@ def detector(sizes):
         return nets[name]
 
     def place(name, **terminals):
-        count = units(sizes, name)
+        count = sizes[name]["units"]
         for index in range(count):
             label = name if count == 1 else f"{name}_{index + 1}"
             connections = {pin: net(node) for pin, node in terminals.items()}
@@ -75,7 +71,7 @@ def detector(sizes):
     mos("m7", "vb", "pgate", "VDD", "VDD")
 
     # GATE BIAS
-    segments = units(sizes, "rb")
+    segments = sizes["rb"]["units"]
     ends = ["vb"] + [f"rb_tap_{index}" for index in range(1, segments)] + ["replica"]
     for index in range(segments):
         module.add(
@@ -83,6 +79,10 @@ def detector(sizes):
             name=f"rb_{index + 1}" if segments > 1 else "rb",
         )
     mos("m10r", "replica", "replica", "VSS", "VSS")
+
+    # The Lx fall pulls V_B through M10's gate-source capacitance, and R_B keeps the replica from
+    # restoring it within the undershoot, so C_B holds V_B against VSS.
+    place("cb", p="vb", n="VSS")
 
     # DETECTOR
     mos("m10", "VDETEC", "vb", "s", "VSS")
@@ -113,11 +113,11 @@ def detector(sizes):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--sizes", default="specs/detector_sizes.toml")
+    parser.add_argument("--sizes", default="build/sizing/sizes.json")
     parser.add_argument("--out", default="build/netlist/detector.spice")
     args = parser.parse_args(argv)
 
-    sizes = tomllib.loads(Path(args.sizes).read_text())
+    sizes = read(args.sizes, DETECTOR)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     with out.open("w") as stream:

@@ -1,16 +1,18 @@
 import os
 import sys
-import tomllib
 from pathlib import Path
 
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from geometry import Sheet, active, bridge, channel, cover, guard_ring, pcell, point, row, stub, tie, um  # noqa: E402
+from geometry import Sheet, active, bridge, channel, cover, guard_ring, largest, pcell, point, row, stub, tie, um  # noqa: E402
+
+from azuvane.sizing.sizes import DETECTOR, read  # noqa: E402
 
 # klayout -rd sizes=... -rd out=... defines both names.
-SIZES = tomllib.loads(Path(sizes).read_text())  # noqa: F821
+SIZES = read(sizes, DETECTOR)  # noqa: F821
 OUT = Path(out)  # noqa: F821
 
 GAP = 0.5
@@ -21,6 +23,8 @@ PITCH = 0.65
 SEGMENT_PITCH = 1.4
 EDGE = 0.45
 CAP_SPACE = 1.0
+# TopMetal1 pieces of different nets keep the kit's 1.64 um and a margin for the grid.
+TOP_SPACE = 1.8
 # Taps stay this far from a transistor's channel, clear of its ThickGateOx.
 TAP_CLEAR = 1.1
 
@@ -60,14 +64,11 @@ cells = {}
 
 def size(name):
     entry = SIZES[name]
-    return entry["kind"], float(entry["width_um"]), float(entry["length_um"]), int(entry.get("fingers", 1))
+    return entry["kind"], entry["width_um"], entry["length_um"], entry["fingers"]
 
 
 def units(name):
-    count = int(SIZES[name].get("units", 1))
-    if count < 1:
-        raise ValueError(f"{name}: units must be at least 1")
-    return count
+    return SIZES[name]["units"]
 
 
 def transistor(name, single=True):
@@ -135,6 +136,12 @@ drop_x = resistors[0].bbox.right + 1.2
 cdetec_cell = capacitor("cdetec")
 cdetec_left = drop_x + 0.35 + CAP_SPACE - cdetec_cell.dbbox().left
 delay_cell = capacitor("delay_cap")
+
+# C_B hangs left of the bias resistor, its top plate TOP_SPACE clear of the VDETEC drop,
+# so that the cell grows only by the part of it that the resistor column cannot hold.
+cb_cell = capacitor("cb")
+cb_left = drop_x - 0.82 - TOP_SPACE - largest(cb_cell, "TopMetal1").right
+cell_left = cb_left + cb_cell.dbbox().left
 
 # DETECTOR INPUT
 
@@ -385,8 +392,8 @@ for group in (cascode, column, list(p_row.values())):
     cover(top, "pSD", group)
 
 rail_bottom = max(column_top + TAP_CLEAR + 0.1, p_vdd.top + 0.6, vb_head.top + 1.0)
-rail_metal = tie(top, "ntap1", 0.0, rail_bottom, width, rail_bottom + TAP)
-spine_metal = tie(top, "ptap1", 0.0, spine_bottom, width, spine_top)
+rail_metal = tie(top, "ntap1", cell_left, rail_bottom, width, rail_bottom + TAP)
+spine_metal = tie(top, "ptap1", cell_left, spine_bottom, width, spine_top)
 top.wire("Metal1", bus_x, vdd_line.center().y, bus_x, rail_metal.center().y, 0.4)
 top.wire("Metal1", strap_x, p_vdd.center().y, strap_x, rail_metal.center().y, 0.4)
 top.wire("Metal1", strap_x, spine_metal.center().y, strap_x, tie_metal.center().y, 0.4)
@@ -413,6 +420,27 @@ vdd_drop_x = min(max(pgate_x, cdetec_plate.left + 1.5), cdetec_plate.right - 1.5
 top.place(pcell(layout, "via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns=3, vn_rows=3),
           vdd_drop_x, rail_metal.center().y)
 top.box("Metal5", vdd_drop_x - 1.0, cdetec_plate.top - 0.5, vdd_drop_x + 1.0, rail_metal.center().y + 0.6)
+
+# C_B
+
+cb = top.place(cb_cell, cb_left, replica_bar.bottom - cb_cell.dbbox().bottom)
+cb_plate = cb.boxes("Metal5")[0]
+cb_top_plate = cb.boxes("TopMetal1")[0]
+
+# vb
+vb_drop_x = cb_top_plate.right - 0.82
+vb_drop_y = cb_plate.top + CAP_SPACE + 0.31
+top.place(pcell(layout, "via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2),
+          vb_drop_x, vb_drop_y)
+top.box("TopMetal1", vb_drop_x - 0.82, cb_top_plate.top - 1.0, vb_drop_x + 0.82, vb_drop_y)
+top.path("Metal3", [(vb_drop_x, vb_drop_y), (vb_head.center().x, vb_drop_y), (vb_head.center().x, vb_head.center().y)])
+
+# VSS
+cb_vss_x = cb_plate.left + 1.0
+if cb_vss_x + 1.0 > replica_x:
+    raise RuntimeError("C_B is too narrow for its VSS drop to clear the replica route")
+top.place(pcell(layout, "via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns=3, vn_rows=3),
+          cb_vss_x, spine_metal.center().y)
 
 # DELAY CAPACITOR
 

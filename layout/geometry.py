@@ -50,15 +50,19 @@ def pcell(layout, name, **params):
     return cell
 
 
-def active(cell):
-    """The largest Activ box of a PCell, in its own frame."""
-    index = cell.layout().layer(*LAYERS["Activ"])
+def largest(cell, name):
+    """The largest box of a PCell on a layer, in its own frame."""
+    index = cell.layout().layer(*LAYERS[name])
     found = []
     iterator = cell.begin_shapes_rec(index)
     while not iterator.at_end():
         found.append(iterator.dtrans() * iterator.shape().dbbox())
         iterator.next()
     return max(found, key=lambda item: item.area())
+
+
+def active(cell):
+    return largest(cell, "Activ")
 
 
 class Sheet:

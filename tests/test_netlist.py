@@ -8,6 +8,7 @@ from azuvane.netlist import NetlistError, bare_sizes, check_file, instances
 
 ROOT = Path(__file__).resolve().parents[1]
 HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
+SIZES = ROOT / "build" / "sizing" / "sizes.json"
 
 GOOD = """.SUBCKT cell VDD VSS A
 xm1
@@ -61,21 +62,18 @@ def test_missing_netlist_fails(tmp_path):
 def test_generated_detector_has_prefixed_sizes(tmp_path):
     out = tmp_path / "detector.spice"
     subprocess.run(
-        [str(HDL21_PYTHON), "generators/detector.py", "--out", str(out)],
+        [str(HDL21_PYTHON), "generators/detector.py", "--sizes", str(SIZES), "--out", str(out)],
         cwd=ROOT,
         check=True,
     )
     assert check_file(out) == []
-    assert len(instances(out.read_text())) == 35
+    assert len(instances(out.read_text())) == 36
 
 
 def test_generator_catches_bare_size(tmp_path):
-    sizes = (ROOT / "specs" / "detector_sizes.toml").read_text()
-    broken = tmp_path / "sizes.toml"
-    broken.write_text(sizes)
     out = tmp_path / "detector.spice"
     subprocess.run(
-        [str(HDL21_PYTHON), "-c", BARE_SIZE_SCRIPT, str(broken), str(out)],
+        [str(HDL21_PYTHON), "-c", BARE_SIZE_SCRIPT, str(SIZES), str(out)],
         cwd=ROOT,
         check=True,
     )
@@ -85,11 +83,10 @@ def test_generator_catches_bare_size(tmp_path):
 
 
 BARE_SIZE_SCRIPT = """
-import sys, tomllib
-from pathlib import Path
+import sys
 sys.path.insert(0, "generators")
 import detector
-sizes = tomllib.loads(Path(sys.argv[1]).read_text())
+sizes = detector.read(sys.argv[1], detector.DETECTOR)
 detector.micro = lambda value: float(value)
 module = detector.detector(sizes)
 import hdl21 as h

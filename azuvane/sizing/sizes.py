@@ -1,0 +1,86 @@
+import json
+import math
+from pathlib import Path
+
+KINDS = ("nmos", "pmos", "rhigh", "cmim")
+REQUIRED = ("kind", "width_um", "length_um")
+OPTIONAL = ("fingers", "units")
+
+
+class SizesError(Exception):
+    pass
+
+
+def check(name, entry):
+    if not isinstance(entry, dict):
+        raise SizesError(f"{name}: not a table of sizes")
+    unknown = sorted(set(entry) - set(REQUIRED) - set(OPTIONAL))
+    missing = [key for key in REQUIRED if key not in entry]
+    if unknown:
+        raise SizesError(f"{name}: unknown key {', '.join(unknown)}")
+    if missing:
+        raise SizesError(f"{name}: missing key {', '.join(missing)}")
+    if entry["kind"] not in KINDS:
+        raise SizesError(f"{name}: unknown kind {entry['kind']!r}")
+    for key in ("width_um", "length_um"):
+        value = entry[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SizesError(f"{name}: {key} = {value!r} is not a positive size")
+    for key in OPTIONAL:
+        value = entry.get(key, 1)
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise SizesError(f"{name}: {key} = {value!r} is not a count")
+    if entry.get("fingers", 1) > 1 and entry["kind"] not in ("nmos", "pmos"):
+        raise SizesError(f"{name}: only a transistor has fingers")
+    return {
+        "kind": entry["kind"],
+        "width_um": float(entry["width_um"]),
+        "length_um": float(entry["length_um"]),
+        "fingers": entry.get("fingers", 1),
+        "units": entry.get("units", 1),
+    }
+
+
+def parse(data, expected=None):
+    if not isinstance(data, dict) or not data:
+        raise SizesError("no devices")
+    sizes = {name: check(name, entry) for name, entry in data.items()}
+    if expected is not None:
+        missing = [name for name in expected if name not in sizes]
+        extra = [name for name in sizes if name not in expected]
+        if missing:
+            raise SizesError(f"no size for {', '.join(missing)}")
+        if extra:
+            raise SizesError(f"sizes for unknown devices {', '.join(extra)}")
+    return sizes
+
+
+def read(path, expected=None):
+    path = Path(path)
+    if not path.is_file():
+        raise SizesError(f"{path}: no such sizes file")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SizesError(f"{path}: {error}") from error
+    try:
+        return parse(data, expected)
+    except SizesError as error:
+        raise SizesError(f"{path}: {error}") from error
+
+
+def write(path, sizes):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(parse(sizes), indent=2) + "\n")
+
+
+# DETECTOR DEVICES
+DETECTOR = (
+    "m3", "m4", "m5", "m6", "m7", "m8", "m9",
+    "m10r", "rb", "cb", "m10", "cdetec",
+    "m11", "m12", "m13",
+    "pwm_inverter_p", "pwm_inverter_n", "delay_p", "delay_n", "delay_source", "delay_cap",
+    "expiry_p", "expiry_n", "nor_p_pwm", "nor_p_expired", "nor_n_pwm", "nor_n_expired",
+    "window_inverter_p", "window_inverter_n",
+)

@@ -1,0 +1,95 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+POINT_KEYS = {
+    "vin_v": float,
+    "vout_v": float,
+    "switching_mhz": float,
+    "iloads_a": list,
+    "inductor_uh": float,
+    "q2_delay_ns": float,
+    "lx_edge_ns": float,
+    "vdetec_below_vdd_v": float,
+    "q2": dict,
+}
+Q2_KEYS = {"finger_um": float, "fingers": int, "units": int, "length_um": float}
+DETECTOR_KEYS = {
+    "bias_na": float,
+    "m9_na": float,
+    "balance_floor_ns": float,
+    "balance_ceiling_ns": float,
+    "off_state_target_pct": float,
+    "off_state_limit_pct": float,
+    "tail_share_limit_pct": float,
+    "vb_kick_mv": float,
+    "fit_span_v": float,
+    "cdetec_pf": float,
+    "window_ns": float,
+}
+
+
+class SpecError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Specs:
+    point: dict
+    detector: dict
+
+
+def strict(data, keys, where):
+    unknown = sorted(set(data) - set(keys))
+    missing = sorted(set(keys) - set(data))
+    if unknown:
+        raise SpecError(f"{where}: unknown key {', '.join(unknown)}")
+    if missing:
+        raise SpecError(f"{where}: missing key {', '.join(missing)}")
+    checked = {}
+    for key, kind in keys.items():
+        value = data[key]
+        if kind is float:
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise SpecError(f"{where}: {key} = {value!r} is not a number")
+            value = float(value)
+            if not math.isfinite(value) or value <= 0:
+                raise SpecError(f"{where}: {key} = {value} must be positive and finite")
+        elif kind is int:
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise SpecError(f"{where}: {key} = {value!r} is not a count")
+        elif not isinstance(value, kind):
+            raise SpecError(f"{where}: {key} = {value!r} is not a {kind.__name__}")
+        checked[key] = value
+    return checked
+
+
+def read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"{path}: no such file")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: {error}") from error
+
+
+def load(folder="specs"):
+    folder = Path(folder)
+    point_path = folder / "operating_point.toml"
+    point = strict(read_toml(point_path), POINT_KEYS, point_path)
+    point["q2"] = strict(point["q2"], Q2_KEYS, f"{point_path} [q2]")
+    loads = point["iloads_a"]
+    if not loads or any(isinstance(load, bool) or not isinstance(load, (int, float)) or not math.isfinite(load)
+                        or load <= 0 for load in loads):
+        raise SpecError(f"{point_path}: iloads_a = {loads!r} must be positive currents")
+    point["iloads_a"] = [float(load) for load in loads]
+
+    detector_path = folder / "detector.toml"
+    detector = strict(read_toml(detector_path), DETECTOR_KEYS, detector_path)
+    if detector["off_state_target_pct"] >= detector["off_state_limit_pct"]:
+        raise SpecError(f"{detector_path}: the off-state target must lie below its limit")
+    if detector["balance_floor_ns"] >= detector["balance_ceiling_ns"]:
+        raise SpecError(f"{detector_path}: balance_floor_ns must lie below balance_ceiling_ns")
+    return Specs(point, detector)

@@ -1,0 +1,282 @@
+import argparse
+import math
+import sys
+import types
+from pathlib import Path
+
+import pytest
+
+from azuvane import compare, spice
+from azuvane.compare import CompareError, Row, error_pct, listed_rows, table, verdict
+
+ROOT = Path(__file__).resolve().parents[1]
+COMPARED = ("balance_ns", "m9_na", "m10_off_pct")
+PREDICTED = {"balance_ns": 7.0, "m9_na": 50.0, "m10_off_pct": 2.0}
+BENCH_LOG = """vclamp_v = -0.71
+balance_ns = 7.2
+m9_na = 48.5
+m10_off_pct = 2.1
+"""
+
+
+class SizesError(Exception):
+    pass
+
+
+class TableError(Exception):
+    pass
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch, capsys):
+    state = types.SimpleNamespace(
+        predicted=dict(PREDICTED),
+        fit=(1.0e-6, 1.05e-6),
+        log=BENCH_LOG,
+        specs_problem=None,
+        sizes_problem=None,
+        tables_problem=None,
+        runs=[],
+    )
+
+    # STUBS
+    def load(folder):
+        if state.specs_problem:
+            raise ValueError(state.specs_problem)
+        return types.SimpleNamespace(point={"iloads_a": [0.1, 0.6]}, detector={})
+
+    def read(path):
+        if state.sizes_problem:
+            raise SizesError(state.sizes_problem)
+        return "sizes"
+
+    def load_corner(folder, corner_name):
+        if state.tables_problem:
+            raise TableError(state.tables_problem)
+        return f"tables {corner_name}"
+
+    def predict(sizes, tables, corner, specs, iload):
+        assert (sizes, tables, corner.name) == ("sizes", "tables tt", "tt")
+        return dict(state.predicted)
+
+    def fit_check(sizes, tables, corner, specs, iload):
+        return state.fit
+
+    def run(bench, netlist, corner, folder, parameters=None, wanted=()):
+        assert tuple(wanted) == COMPARED
+        state.runs.append((Path(folder), parameters))
+        return spice.figures(state.log)
+
+    stubs = {
+        "azuvane.specs": {"load": load},
+        "azuvane.sizing.sizes": {"read": read, "SizesError": SizesError},
+        "azuvane.lookup": {"load_corner": load_corner, "TableError": TableError},
+        "azuvane.sizing.detector": {"predict": predict, "fit_check": fit_check, "COMPARED": COMPARED},
+    }
+    for name, attributes in stubs.items():
+        module = types.ModuleType(name)
+        module.__dict__.update(attributes)
+        monkeypatch.setitem(sys.modules, name, module)
+    monkeypatch.setattr(spice, "run", run)
+
+    # FILES
+    netlist = tmp_path / "detector.spice"
+    netlist.write_text("* stands in for the schematic netlist\n")
+    state.pending = tmp_path / "pending"
+    argv = [
+        "--schematic",
+        "--netlist", str(netlist),
+        "--bench", str(ROOT / "benches" / "detector.sp"),
+        "--limits", str(ROOT / "signoff" / "deadtime.limits.toml"),
+        "--pending", str(state.pending),
+        "--out", str(tmp_path / "compare"),
+    ]
+
+    def azuvane_compare(pending=""):
+        state.pending.write_text(pending)
+        parser = argparse.ArgumentParser()
+        compare.add_arguments(parser)
+        code = compare.command(parser.parse_args(argv))
+        output = capsys.readouterr()
+        return code, output.out, output.err
+
+    state.compare = azuvane_compare
+    return state
+
+
+# VERDICT
+@pytest.mark.parametrize(
+    "predicted, ngspice, error, expected",
+    [
+        (11.49, 10.0, 14.9, "OK"),
+        (11.51, 10.0, 15.1, "MISS"),
+        (8.51, 10.0, -14.9, "OK"),
+        (8.49, 10.0, -15.1, "MISS"),
+        (-8.51, -10.0, 14.9, "OK"),
+        (-11.51, -10.0, -15.1, "MISS"),
+    ],
+)
+def test_error_limit(predicted, ngspice, error, expected):
+    assert error_pct(predicted, ngspice) == pytest.approx(error)
+    assert verdict(error_pct(predicted, ngspice)) == expected
+
+
+@pytest.mark.parametrize("predicted, ngspice", [(1.0, 0.0), (math.nan, 1.0), (1.0, math.nan), (1.0, math.inf)])
+def test_undecided_error_fails(predicted, ngspice):
+    with pytest.raises(CompareError):
+        error_pct(predicted, ngspice)
+
+
+def test_listed_verdicts():
+    assert verdict(15.1, listed=True) == "MISS (listed)"
+    assert verdict(-14.9, listed=True) == "OK (listed)"
+
+
+def test_table_layout():
+    rows = [
+        Row("detector.balance_ns@0.1A", 0.1, 7.0, 7.2, -2.78, "OK"),
+        Row("detector.fit_check@0.6A", 0.6, 1.2, 1.0, 20.0, "MISS (listed)"),
+    ]
+    assert table(rows).splitlines() == [
+        "row                       load A  predicted  ngspice  error %  verdict",
+        "detector.balance_ns@0.1A     0.1          7      7.2    -2.78  OK",
+        "detector.fit_check@0.6A      0.6        1.2        1   +20.00  MISS (listed)",
+    ]
+
+
+# PENDING
+def test_exact_key_lists_row():
+    text = "deadtime:spec:area  not laid out yet\nazuvane:predict:detector.m9_na@0.1A  square law low\n"
+    assert listed_rows(text) == {"detector.m9_na@0.1A"}
+
+
+def test_wildcard_lists_nothing():
+    assert listed_rows("azuvane:predict:*  every predicted figure\n") == set()
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "azuvane:predict:detector.m9_na@0.1A",
+        "azuvane:predict: detector.m9_na@0.1A  square law low",
+        "detector.m9_na@0.1A  square law low",
+        "  azuvane:predict:detector.m9_na@0.1A  square law low",
+    ],
+)
+def test_garbled_pending_row_fails(line):
+    with pytest.raises(CompareError):
+        listed_rows(f"deadtime:spec:area  not laid out yet\n{line}\n")
+
+
+# COMMAND
+def test_schematic_flag_required():
+    parser = argparse.ArgumentParser()
+    compare.add_arguments(parser)
+    with pytest.raises(SystemExit):
+        parser.parse_args([])
+
+
+def test_all_rows_met_pass(project):
+    code, out, _ = project.compare()
+    assert code == 0
+    assert "detector.balance_ns@0.1A" in out and "detector.fit_check@0.6A" in out
+    assert "extracted: not run" in out
+    assert out.splitlines()[-1] == "compare: all 8 rows OK"
+    assert [(folder.name, parameters) for folder, parameters in project.runs] == [
+        ("tt_0.1A", {"iload": 0.1}),
+        ("tt_0.6A", {"iload": 0.6}),
+    ]
+
+
+def test_unlisted_miss_fails(project):
+    project.predicted["balance_ns"] = 8.4
+    code, out, _ = project.compare()
+    assert code == 1
+    assert out.splitlines()[-1] == f"compare: 2 MISS not listed in {project.pending}"
+
+
+def test_listed_miss_passes(project):
+    project.predicted["balance_ns"] = 8.4
+    code, out, _ = project.compare(
+        "azuvane:predict:detector.balance_ns@0.1A  balance high\n"
+        "azuvane:predict:detector.balance_ns@0.6A  balance high\n"
+    )
+    assert code == 0
+    assert out.count("MISS (listed)") == 2
+
+
+def test_wildcard_hides_no_miss(project):
+    project.predicted["balance_ns"] = 8.4
+    code, out, _ = project.compare("azuvane:predict:*  every predicted figure\n")
+    assert code == 1
+    assert "MISS (listed)" not in out
+
+
+def test_listed_row_met_fails(project):
+    code, out, _ = project.compare("azuvane:predict:detector.balance_ns@0.1A  balance high\n")
+    assert code == 1
+    assert "remove azuvane:predict:detector.balance_ns@0.1A" in out
+
+
+def test_listed_row_that_does_not_exist_fails(project):
+    code, out, _ = project.compare("azuvane:predict:detector.balance_ns@0.35A  a load we no longer run\n")
+    assert code == 1
+    assert "azuvane:predict:detector.balance_ns@0.35A in" in out and "names no row" in out
+
+
+def test_crash_in_the_prediction_is_an_error(project, monkeypatch):
+    def broken(*arguments):
+        raise RuntimeError("no convergence")
+
+    monkeypatch.setattr(sys.modules["azuvane.sizing.detector"], "predict", broken)
+    code, out, err = project.compare()
+    assert code == 2
+    assert err.startswith("compare: error: RuntimeError: no convergence")
+    assert out == ""
+
+
+def test_garbled_pending_stops_before_ngspice(project):
+    code, _, err = project.compare("azuvane:predict:detector.balance_ns@0.1A\n")
+    assert code == 2
+    assert err.startswith("compare: error: pending row 1")
+    assert project.runs == []
+
+
+def test_fit_check_row_in_microamps(project):
+    project.fit = (1.2e-6, 1.0e-6)
+    code, out, _ = project.compare()
+    assert code == 1
+    row = next(line for line in out.splitlines() if line.startswith("detector.fit_check@0.1A"))
+    assert row.split() == ["detector.fit_check@0.1A", "0.1", "1.2", "1", "+20.00", "MISS"]
+
+
+@pytest.mark.parametrize(
+    "log, message",
+    [
+        (BENCH_LOG.replace("m9_na = 48.5\n", ""), "printed no m9_na"),
+        (BENCH_LOG.replace("m9_na = 48.5", "m9_na = high"), "printed no m9_na"),
+        (BENCH_LOG + "Error: measure q4 failed\n", "ngspice: Error: measure q4 failed"),
+        (BENCH_LOG.replace("m10_off_pct = 2.1", "m10_off_pct = 0"), "error is undecided"),
+    ],
+)
+def test_bad_bench_output_fails(project, log, message):
+    project.log = log
+    code, out, err = project.compare()
+    assert code == 2
+    assert err.startswith("compare: error:") and message in err
+    assert out == ""
+
+
+def test_nan_prediction_fails(project):
+    project.predicted["m9_na"] = math.nan
+    code, _, err = project.compare()
+    assert code == 2
+    assert "detector.m9_na@0.1A predicted is nan" in err
+
+
+@pytest.mark.parametrize("problem", ["specs_problem", "sizes_problem", "tables_problem"])
+def test_bad_inputs_fail(project, problem):
+    setattr(project, problem, "no such file")
+    code, _, err = project.compare()
+    assert code == 2
+    assert err.startswith("compare: error:") and "no such file" in err
