@@ -82,6 +82,26 @@ The sizer sets M4, M10, the replica M10R, C_B, C_detec and delay_cap. The mirror
 the switch and the one-shot's logic are fixed choices held in the sizer's table of hand-chosen
 devices.
 
+Window
+~~~~~~
+
+The PWM falling edge opens the window at once through the NOR. The starved inverter then
+discharges delay_cap at the mirrored bias current, and the window closes when the expiry
+inverter trips. A PWM rising edge recharges delay_cap through the unstarved PMOS while the NOR
+holds the window shut, so Lx at the rising edge is never seen. The expiry inverter is long and
+narrow so that its input's slow ramp draws little current.
+
+Outside the window Lx still dips below ground at the rising edge. M11 and M12 then conduct
+weakly with their gates at 0 V, and M13 holds S within a few tens of millivolts of ground.
+
+Supply steps
+~~~~~~~~~~~~
+
+C_detec returns to VDD, as the filter capacitors will. A step on VDD then carries v_detec with
+it, so the starving PMOS sees no change in gate drive. Returned to ground, C_detec would hold
+v_detec still, and M9 would need 0.33 V * C_detec / I_M9, about 13 us for our 2 pF, to correct a
+10 % step (second plan review, case R4).
+
 Sizing
 ------
 
@@ -165,8 +185,8 @@ Every diffusion on them conducts from the body, and M13 conducts backwards with 
 0 V, so the switch carries several times M10's current. ``m10_current`` solves Kirchhoff's law
 at both nodes with the channel currents ``ich`` of M11 and M12 at their real gate, drain and
 body voltages, the junction currents from the tables at V_DS = 0, M13's current from the
-junction table and M10's drain current. At tt and 0.6 A S sits 0.15 V above Lx, which takes a
-quarter off M10's current. The balance uses M10's drain current, not its source current.
+junction table and M10's drain current. At tt, with Lx at -0.9 V, S sits 0.10 V above Lx. The
+balance uses M10's drain current, not its source current.
 
 Fit of k' and V_T
 ~~~~~~~~~~~~~~~~~
@@ -202,9 +222,10 @@ V_B hold
 ~~~~~~~~
 
 The Lx fall of about 4 V reaches V_B through M10's gate capacitance. R_B keeps the replica's
-capacitance off V_B, so without C_B the step came through almost whole (``make`` runs of the
-schematic at tt showed V_B falling from 0.37 V to 0.07 V and recovering over tens of
-nanoseconds), and the balance came out 60 % longer than the static one.
+capacitance off V_B, so without C_B the step came through almost whole. A run of the detector
+bench on the schematic at tt and 0.1 A, with the hand-set sizes of the first detector and no C_B,
+showed V_B falling from 0.37 V to 0.07 V and recovering over tens of nanoseconds, and a balance
+60 % longer than the static balance.
 
     C_B = cgg_M10 * (VDD - vclamp) / vb_kick
 
@@ -225,26 +246,6 @@ The cell's VDD current is the bias, ``i_m4``, ``i_m9`` and ``i_b``, plus the cha
 period: the delay node's recharge, the expiry inverter's and the logic's current while the
 delay node falls, the logic's own nodes, and the charge that the NOR gives M11 and M12 when Lx
 pulls their channels to the clamp.
-
-Window
-~~~~~~
-
-The PWM falling edge opens the window at once through the NOR. The starved inverter then
-discharges delay_cap at the mirrored bias current, and the window closes when the expiry
-inverter trips. A PWM rising edge recharges delay_cap through the unstarved PMOS while the NOR
-holds the window shut, so Lx at the rising edge is never seen. The expiry inverter is long and
-narrow so that its input's slow ramp draws little current.
-
-Outside the window Lx still dips below ground at the rising edge. M11 and M12 then conduct
-weakly with their gates at 0 V, and M13 holds S within a few tens of millivolts of ground.
-
-Supply steps
-~~~~~~~~~~~~
-
-C_detec returns to VDD, as the filter capacitors will. A step on VDD then carries v_detec with
-it, so the starving PMOS sees no change in gate drive. Returned to ground, C_detec would hold
-v_detec still, and M9 would need 0.33 V * C_detec / I_M9, about 13 us for our 2 pF, to correct a
-10 % step (second plan review, case R4).
 
 Open-loop bench
 ---------------
@@ -283,6 +284,14 @@ period measures the balance. The bench prints these figures.
        running free at the balance and the drift of the period before taken out
    * - idd_ua
      - mean VDD current of the cell, the 1 uA bias included
+   * - vclamp_v, vtail_v
+     - the clamp and tail levels of Lx, from the Q2 stand-in at the operating point
+   * - switch_vgs_max_v
+     - the greatest gate-source voltage of M11 over the period with the undershoot at the
+       balance
+
+Every figure is printed as a plain ``name = number`` line, which both ``signoff run`` and the
+tool's own runner read.
 
 The rows of ``signoff/deadtime.toml`` hold these figures to the design's targets at every
 locked corner, on the extracted detector.
@@ -290,6 +299,93 @@ locked corner, on the extracted detector.
 The extracted netlist leaves each rhigh body floating, and without help its operating point
 needs ngspice's transient fallback. The bench therefore puts a 1 TOhm shunt on every node. It
 carries under 4 pA, against an off-state current of about 0.2 nA.
+
+Predicted against ngspice
+-------------------------
+
+``azuvane compare --schematic`` runs the detector bench at tt on the schematic netlist, once for
+each load, and prints each figure that the sizer predicts beside its ngspice figure. A row
+misses when the two differ by more than 15 %. The fit check compares the fitted square law with
+the table at M10's clamp point. The command exits 1 on a miss that ``signoff/pending`` does not
+list by its exact row name (``azuvane:predict:detector.balance_ns@0.1A``, say), and also when a
+listed row is met or names no row. It reads no sign-off report, so the extracted column is not
+run. ``make`` runs it.
+
+These rows come from ``make`` at the commit that adds this section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 0.1 A predicted
+     - 0.1 A ngspice
+     - 0.6 A predicted
+     - 0.6 A ngspice
+   * - balance_ns
+     - 6.33
+     - 6.56
+     - 3.57
+     - 3.82
+   * - m9_na
+     - 50.09
+     - 51.15
+     - 50.09
+     - 51.15
+   * - m10_off_pct
+     - 0.48
+     - 0.49
+     - 0.48
+     - 0.49
+   * - tail_share_pct
+     - 0.033
+     - 0.031
+     - 0.86
+     - 0.82
+   * - window_ns
+     - 60.1
+     - 60.6
+     - 60.1
+     - 60.6
+   * - vclamp_v
+     - -0.717
+     - -0.716
+     - -0.991
+     - -0.961
+   * - vtail_v
+     - -0.0197
+     - -0.0196
+     - -0.0894
+     - -0.0889
+   * - switch_vgs_max_v
+     - 4.02
+     - 4.02
+     - 4.29
+     - 4.26
+   * - idd_ua
+     - 1.48
+     - 1.71
+     - 1.48
+     - 1.71
+   * - supply_follow_pct
+     - 100.0
+     - 100.2
+     - 100.0
+     - 100.2
+   * - fit check, uA
+     - 6.87
+     - 6.87
+     - 11.15
+     - 11.16
+
+Every row is within 15 %. The supply current is the loosest at -13 %. The sizer counts the
+one-shot's logic at its static transfer points while the delay node falls. A run of the bench
+at tt and 0.1 A with the source of each logic PMOS on its own 0 V ammeter showed the NOR
+drawing 174 fC a period, more than that model gives.
+
+The balance-factor fault drops the 1/2 from the balance equation (``tests/faults/
+balance_factor.patch``). It leaves the fit alone, so the fit check stays OK while the predicted
+balance falls to about half the ngspice figure and both balance rows miss. A pytest plants it in
+a copy, and so does the faults check of ``signoff run``.
 
 Results
 ~~~~~~~
@@ -310,66 +406,73 @@ parasitics), at the commit that adds this note.
      - window
      - supply follow
      - M11 V_GS
+     - VDD current
    * - tt
      - 0.1 A
      - -0.716 V
-     - 5.48 ns
-     - 50.8 nA
-     - 0.33 %
-     - 0.10 %
-     - 59.3 ns
+     - 6.59 ns
+     - 51.1 nA
+     - 0.59 %
+     - 0.05 %
+     - 74.6 ns
      - 99.9 %
      - 4.02 V
+     - 1.92 uA
    * - tt
      - 0.6 A
      - -0.961 V
-     - 3.20 ns
-     - 50.8 nA
-     - 0.34 %
-     - 1.02 %
-     - 59.3 ns
-     - 99.7 %
+     - 3.84 ns
+     - 51.1 nA
+     - 0.59 %
+     - 1.15 %
+     - 74.6 ns
+     - 99.8 %
      - 4.26 V
+     - 1.92 uA
    * - ss_hot
      - 0.1 A
      - -0.701 V
-     - 10.59 ns
-     - 46.1 nA
-     - 0.33 %
-     - 0.03 %
-     - 61.3 ns
-     - 99.7 %
+     - 14.16 ns
+     - 46.6 nA
+     - 0.53 %
+     - 0.05 %
+     - 77.1 ns
+     - 99.8 %
      - 3.67 V
+     - 1.68 uA
    * - ss_hot
      - 0.6 A
      - -0.920 V
-     - 7.63 ns
-     - 46.1 nA
-     - 0.33 %
-     - 1.09 %
-     - 61.3 ns
-     - 99.8 %
+     - 9.96 ns
+     - 46.6 nA
+     - 0.53 %
+     - 1.65 %
+     - 77.1 ns
+     - 99.7 %
      - 3.89 V
+     - 1.67 uA
    * - ff_cold
      - 0.1 A
      - -0.665 V
-     - 4.60 ns
-     - 57.9 nA
-     - 0.36 %
-     - 0.30 %
-     - 57.3 ns
+     - 4.93 ns
+     - 58.3 nA
+     - 0.67 %
+     - 0.18 %
+     - 71.9 ns
      - 99.7 %
      - 4.30 V
+     - 2.35 uA
    * - ff_cold
      - 0.6 A
      - -0.929 V
-     - 2.20 ns
-     - 57.9 nA
-     - 0.36 %
-     - 0.82 %
-     - 57.3 ns
+     - 2.43 ns
+     - 58.3 nA
+     - 0.67 %
+     - 1.04 %
+     - 71.9 ns
      - 100.0 %
      - 4.56 V
+     - 2.35 uA
 
 Every row meets its target but one. M11 and M12 take their gates from VDD, so during the
 undershoot their gate-source voltage is VDD plus the clamp depth, up to 4.56 V at ff_cold and
@@ -377,14 +480,17 @@ undershoot their gate-source voltage is VDD plus the clamp depth, up to 4.56 V a
 detector_switch_stress stays on the pending list. We plan a reduced gate rail for the switch
 with the bias block, which can bias it.
 
-The cell draws 1.85 uA from VDD at tt with the 1 uA bias included, 2.26 uA at ff_cold.
+Extraction lengthens the window by about a quarter (60.1 ns predicted, 74.6 ns extracted at tt),
+since the wiring adds to the delay node. The balance at ss_hot and 0.1 A, 14.16 ns, is the
+closest to its bound of 15 ns.
 
 Layout
 ------
 
-The detector is drawn by ``layout/detector.py`` from the SG13_dev PCells. It is 53.7 um by
-42.7 um, 2293 um2, and its extracted netlist holds 64 devices, one for each finger and
-resistor segment and four shorted dummies.
+The detector is drawn by ``layout/detector.py`` from the SG13_dev PCells and the sizes in
+``build/sizing/sizes.json``. At the sizes of this commit it is 70.5 um by 39.3 um, 2768 um2, and
+its extracted netlist holds 65 devices, one for each finger and resistor segment and the
+shorted dummies.
 
 - M10 to M13 sit in the subcell ``detector_input`` inside a closed ptap guard ring 1.2 um wide
   on VSS, because Lx drives their diffusions below the substrate and injects carriers that
@@ -394,6 +500,8 @@ resistor segment and four shorted dummies.
   dummy, M6, M8, M8, M6, dummy. The dummies have gate, source and drain on VDD.
 - C_detec covers most of the cell. Its bottom plate on Metal5 is VDD, which shields the
   circuit below from the top plate on TopMetal1.
+- C_B stands in a column at the left of the cell, its Metal5 bottom plate on VSS and its top
+  plate on V_B, well away from the Lx wiring.
 - Every port is labelled on metal in the top cell.
 
 Extraction cannot see the ring, so ``rules/guard_ring.py`` checks it on the GDS. It fails

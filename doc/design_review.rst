@@ -34,8 +34,9 @@ Findings of the architecture's review
      - major
      - V_SB axis from -1.5 V to +1.5 V, lookups at the real terminal voltages, drain current in
        the balance.
-     - open, device tables: a table test against an ngspice operating point with forward body
-       bias. The detector bench already drives M10 at its real terminal voltages.
+     - ``tests/test_lookup.py``: M10 at V_G = 0.5 V with its source 1 V below its body against
+       an ngspice operating point (within 1 %, and over 10 % off at zero body bias), and the
+       balance rows of ``azuvane compare --schematic`` at tt
    * - O4
      - The balance left out M10's charge for the rest of the window while Q2 conducts.
      - major
@@ -47,7 +48,9 @@ Findings of the architecture's review
      - ``compare`` needed signoff's report before ``signoff run`` had written it.
      - major
      - ``compare --schematic`` needs no report, and ``compare`` runs after ``signoff run``.
-     - open, detector sizing and compare: pytest cases for a missing, garbled and stale report
+     - ``azuvane compare --schematic`` reads no report and serves ``make`` and the balance-factor
+       fault (``tests/test_compare.py``, ``tests/test_balance_fault.py``). Open, extracted
+       compare: pytest cases for a missing, garbled and stale report
    * - L1, B2
      - A 5 mm Q2 at ss_hot and 0.635 A never brought Lx back above -0.3 V.
      - major
@@ -73,7 +76,9 @@ Findings of the architecture's review
      - major
      - A separate fit over a span of V_GS, the 1/2 in the balance equation, the fit check as a
        compare row.
-     - open, detector sizing: the balance-factor fault and its pytest
+     - ``tests/test_balance_fault.py`` plants ``tests/faults/balance_factor.patch`` in a copy
+       and expects MISS and exit 1, and the faults check of ``signoff run`` holds the same
+       fault. ``tests/test_sizing.py`` holds the balance against a hand calculation.
    * - B1
      - Starting from v_pd at VDD took 23 us to 51 us with the dead time near 0 ns.
      - critical
@@ -158,6 +163,23 @@ Findings of the project
      - A reduced gate rail for the switch, planned with the bias block.
      - the detector bench, row detector_switch_stress, which misses at every locked corner and
        stays on the pending list
+   * - P2
+     - The Lx fall of about 4 V reached V_B through M10's gate capacitance, and R_B kept the
+       replica's capacitance off V_B. On the schematic at tt V_B fell from 0.37 V to 0.07 V
+       during the undershoot, and the balance came out 60 % longer than the static balance.
+     - major
+     - C_B, a MIM from V_B to VSS, sized by the sizer for a 20 mV step.
+     - the balance rows of ``azuvane compare --schematic`` at tt, which the static balance
+       meets within 15 %
+   * - P3
+     - During the undershoot every diffusion on S and on the switch's middle node conducts from
+       the body, and M13 conducts backwards with its gate at 0 V. The switch then carries
+       several times M10's current, and S sits about 0.1 V above Lx.
+     - minor
+     - The sizer solves both nodes with the channel and junction currents from the tables.
+       Sizing the switch for its drop comes with the bias block.
+     - ``tests/test_sizing.py`` (M10's current and S at Lx = -0.9 V), and the balance rows of
+       ``azuvane compare --schematic``
 
 Runs behind the second review
 -----------------------------

@@ -4,19 +4,35 @@ azuvane sizes, draws and signs off the analog dead-time controller of a synchron
 (3.3 V in, 1.8 V out, 1 MHz, 0.1 A to 0.6 A) on IHP SG13G2 thick-oxide devices. The controller
 regulates the dead time of the Lx falling edge by watching the undershoot on Lx.
 
-The first block is the undershoot detector with its on-off switch. The design note is in
-`doc/design.rst` and the project's review table in `doc/design_review.rst`.
+The first block is the undershoot detector with its on-off switch, sized by the tool from
+ngspice device tables. The design note is in `doc/design.rst` and the project's review table in
+`doc/design_review.rst`.
 
 ## Getting started
 
 On a fresh machine, from the project's root:
 
 ```sh
-make          # sets up both venvs, writes the netlists and draws the layouts
+make          # venvs, device tables, sizing, netlists, layouts and compare --schematic
 make check    # the tests, the guard-ring rule and the sign-off run, then the pending list
 ```
 
-`make` builds into `build/`. Nothing generated is committed.
+`make` builds into `build/`. Nothing generated is committed but one file: the slice of the
+device tables in `tests/cases/`, which `azuvane tables --slice` cuts from the built tables for
+the unit tests.
+
+## The tool
+
+The `azuvane` command is installed in `.venv` by `make`.
+
+| command | what it does |
+|---|---|
+| `azuvane tables` | ngspice DC sweeps of sg13_hv_nmos and sg13_hv_pmos at each locked corner into `build/tables/` |
+| `azuvane size` | sizes the detector from `specs/` and the tables into `build/sizing/sizes.json` and `predicted.json` |
+| `azuvane compare --schematic` | runs the detector bench at tt on the schematic and prints each predicted figure beside its ngspice figure, OK or MISS at 15 % |
+
+`compare --schematic` exits 1 on a miss that `signoff/pending` does not list as
+`azuvane:predict:ROW`. The extracted column is not run there.
 
 ## Tools
 
