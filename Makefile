@@ -8,6 +8,7 @@ HDL21_VENV := .venv-hdl21
 TABLES := build/tables/.done
 SIZES := build/sizing/sizes.json
 SPECS := specs/operating_point.toml specs/detector.toml
+COMPARED := build/compare/.done
 
 NETLISTS := build/netlist/detector.spice
 LAYOUTS := build/gds/detector.gds
@@ -62,8 +63,11 @@ build/gds/detector.gds: layout/detector.py layout/geometry.py azuvane/sizing/siz
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -rd sizes=$(SIZES) -rd out=$@ -r layout/detector.py
 
 # PREDICTED AGAINST NGSPICE
-compare-schematic: $(SIZES) $(NETLISTS)
+compare-schematic: $(COMPARED)
+
+$(COMPARED): $(SIZES) $(NETLISTS) benches/detector.sp signoff/pending azuvane/compare.py azuvane/spice.py
 	$(VENV)/bin/azuvane compare --schematic
+	touch $@
 
 # CHECKS
 test: venvs netlists
