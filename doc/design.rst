@@ -328,19 +328,19 @@ These rows come from ``make`` at the commit that adds this section.
      - 3.82
    * - m9_na
      - 50.09
-     - 51.15
+     - 51.14
      - 50.09
-     - 51.15
+     - 51.14
    * - m10_off_pct
-     - 0.48
-     - 0.49
-     - 0.48
-     - 0.49
+     - 0.480
+     - 0.516
+     - 0.480
+     - 0.517
    * - tail_share_pct
      - 0.033
-     - 0.031
+     - 0.034
+     - 0.85
      - 0.86
-     - 0.82
    * - window_ns
      - 60.1
      - 60.6
@@ -362,20 +362,20 @@ These rows come from ``make`` at the commit that adds this section.
      - 4.29
      - 4.26
    * - idd_ua
-     - 1.48
+     - 1.49
      - 1.71
-     - 1.48
+     - 1.50
      - 1.71
    * - supply_follow_pct
      - 100.0
      - 100.2
      - 100.0
-     - 100.2
+     - 100.3
    * - fit check, uA
-     - 6.87
-     - 6.87
-     - 11.15
-     - 11.16
+     - 7.49
+     - 7.49
+     - 12.28
+     - 12.28
 
 Every row is within 15 %. The supply current is the loosest at -13 %. The sizer counts the
 one-shot's logic at its static transfer points while the delay node falls. A run of the bench

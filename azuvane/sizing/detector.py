@@ -31,7 +31,7 @@ def mos(kind, width_um, length_um, fingers=1, units=1):
 
 # HAND-CHOSEN DEVICES
 # Mirror units, the switch and the one-shot's logic are chosen once. The sizer sets M4, M10, the
-# replica, C_detec and the one-shot's capacitor around them.
+# replica, C_B, C_detec and the one-shot's capacitor around them.
 FIXED = {
     "m3": mos("nmos", 20.0, 2.0, fingers=4),
     "m5": mos("pmos", 1.0, 8.0, units=2),
@@ -108,7 +108,7 @@ def clamp_voltage(tables, point, vdd, iload):
 
 
 def tail_voltage(tables, point, vdd, iload):
-    # Q2 conducts backwards at -i_L R_on; R_on is taken at V_DS = 0, where the device is symmetric.
+    # Q2 conducts backwards at -i_L R_on. R_on is taken at V_DS = 0, where the device is symmetric.
     width, length, fingers = q2_geometry(point)
     conductance = tables.nmos.value("gds", vdd, 0.0, 0.0, width, length, fingers)
     return -peak_current(point, vdd, iload) / conductance
@@ -305,9 +305,13 @@ def crowbar_charge(tables, sizes, vdd, timing):
 
     Each stage is taken at its static transfer point, which holds while the delay node slews at
     tens of volts a microsecond. With PWM low the NOR's pull-up is nor_p_expired alone, since
-    nor_p_pwm is fully on in series with it.
+    nor_p_pwm is fully on in series with it. The expiry inverter's gain squeezes the NOR's and
+    the window inverter's switching into a few millivolts of the delay node, so the levels are
+    dense there.
     """
-    levels = np.linspace(0.0, vdd, 33)
+    trip = trip_voltage(tables, sizes, vdd)
+    dense = np.linspace(max(trip - 0.2, 0.0), min(trip + 0.2, vdd), 161)
+    levels = np.union1d(np.linspace(0.0, vdd, 33), dense)
     currents = []
     for level in levels:
         expired, first = inverter(tables, sizes["expiry_n"], sizes["expiry_p"], vdd, level)
@@ -341,7 +345,7 @@ def switching_charge(tables, sizes, vdd, vclamp):
 
 # PREDICTION
 
-def evaluate(sizes, tables, corner, specs, iload):
+def evaluate(sizes, tables, corner, specs, iload, supply=True):
     point, detector = specs.point, specs.detector
     vdd = corner.vdd
     period = period_s(point)
@@ -368,9 +372,12 @@ def evaluate(sizes, tables, corner, specs, iload):
     undershoot = undershoot_time(i_m9, period, k_prime, vt, ratio, vgs_clamp, tail_a, edges, open_s)
 
     cdetec = capacitance(tables.passives, sizes["cdetec"])
-    supply = (detector["bias_na"] * 1e-9 + chain["i_m4"] + i_m9 + bias["i_b"]
-              + (timing["node_f"] * vdd + crowbar_charge(tables, sizes, vdd, timing)
-                 + switching_charge(tables, sizes, vdd, vclamp)) / period)
+    # The sizing loop leaves out the supply current, which sets no size and takes most of the time.
+    current = math.nan
+    if supply:
+        current = (detector["bias_na"] * 1e-9 + chain["i_m4"] + i_m9 + bias["i_b"]
+                   + (timing["node_f"] * vdd + crowbar_charge(tables, sizes, vdd, timing)
+                      + switching_charge(tables, sizes, vdd, vclamp)) / period)
     return {
         "balance_ns": undershoot * 1e9,
         "m9_na": i_m9 * 1e9,
@@ -382,8 +389,8 @@ def evaluate(sizes, tables, corner, specs, iload):
         "vtail_v": vtail,
         # The window holds M11's gate at VDD while its source sits at the clamp.
         "switch_vgs_max_v": vdd - vclamp,
-        "idd_ua": supply * 1e6,
-        # C_detec returns to VDD; the few femtofarads of junction on v_detec are left out.
+        "idd_ua": current * 1e6,
+        # C_detec returns to VDD. The few femtofarads of junction on v_detec are left out.
         "supply_follow_pct": 100.0,
         "vb_v": vb,
         "i_b_na": bias["i_b"] * 1e9,
@@ -490,7 +497,8 @@ def size(tables_by_corner, corners, specs):
         delay_side = typical.passives.cmim_side_for(delay_capacitance(timing, vdd, detector["window_ns"] * 1e-9))
 
         sizes = assemble(widths, cdetec_side, delay_side, cb_side)
-        predicted = {f"{name}@{iload}A": evaluate(sizes, tables_by_corner[name], corners[name], specs, iload)
+        predicted = {f"{name}@{iload}A": evaluate(sizes, tables_by_corner[name], corners[name], specs, iload,
+                                                  supply=False)
                      for name, iload in cases}
         off = {case: figures["m10_off_pct"] for case, figures in predicted.items()}
         balance = {case: figures["balance_ns"] for case, figures in predicted.items()}
