@@ -93,19 +93,19 @@ def figures(log):
     return found
 
 
-def run(bench, netlist, corner, folder, parameters=None, wanted=(), kit=KIT):
+def run_deck(folder, text, kit=KIT):
+    """Runs a whole deck in its folder, with the kit's .spiceinit beside it, and returns the log."""
     root = kit_root(kit)
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(root / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    deck = folder / "deck.sp"
-    deck.write_text(compose(bench, netlist, corner, parameters))
+    (folder / "deck.sp").write_text(text)
 
     environment = dict(os.environ, PDK=kit, PDK_ROOT=str(root.parent))
-    if shutil.which("ngspice") is None:
-        raise SpiceError("ngspice is not on PATH")
     result = subprocess.run(
-        ["ngspice", "-b", deck.name],
+        ["ngspice", "-b", "deck.sp"],
         cwd=folder,
         env=environment,
         capture_output=True,
@@ -115,9 +115,13 @@ def run(bench, netlist, corner, folder, parameters=None, wanted=(), kit=KIT):
     (folder / "run.log").write_text(log)
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode}; see {folder / 'run.log'}")
+    return log
 
+
+def run(bench, netlist, corner, folder, parameters=None, wanted=(), kit=KIT):
+    log = run_deck(folder, compose(bench, netlist, corner, parameters), kit)
     found = figures(log)
     absent = [name for name in wanted if name not in found]
     if absent:
-        raise SpiceError(f"the run printed no {', '.join(absent)}; see {folder / 'run.log'}")
+        raise SpiceError(f"the run printed no {', '.join(absent)}; see {Path(folder) / 'run.log'}")
     return found

@@ -12,6 +12,7 @@ from typing import Callable
 import numpy as np
 
 from azuvane.lookup import FORMAT, TableError, load
+from azuvane import spice
 from azuvane.spice import ERROR, KIT, LIMITS, SpiceError, corners, figures, kit_root
 
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
@@ -206,32 +207,13 @@ def passives_deck(corner):
 
 # RUNNER
 def run_deck(folder, text, kit=KIT):
-    root = kit_root(kit)
-    if shutil.which("ngspice") is None:
-        raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(root / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-
-    environment = dict(os.environ, PDK=kit, PDK_ROOT=str(root.parent))
-    result = subprocess.run(
-        ["ngspice", "-b", "deck.sp"],
-        cwd=folder,
-        env=environment,
-        capture_output=True,
-        text=True,
-    )
-    log = result.stdout + result.stderr
-    log_path = folder / "run.log"
-    log_path.write_text(log)
-    if result.returncode != 0:
-        raise SpiceError(f"ngspice exited with {result.returncode}; see {log_path}")
+    log = spice.run_deck(folder, text, kit)
     for line in log.splitlines():
         if ERROR.match(line):
-            raise SpiceError(f"ngspice: {line.strip()}; see {log_path}")
+            raise SpiceError(f"ngspice: {line.strip()}; see {folder / 'run.log'}")
     return log
 
 
