@@ -7,11 +7,11 @@ VENV := .venv
 HDL21_VENV := .venv-hdl21
 TABLES := build/tables/.done
 SIZES := build/sizing/sizes.json
-SPECS := specs/operating_point.toml specs/detector.toml
+SPECS := specs/operating_point.toml specs/detector.toml specs/bias.toml
 COMPARED := build/compare/.done
 
-NETLISTS := build/netlist/detector.spice
-LAYOUTS := build/gds/detector.gds
+NETLISTS := build/netlist/bias.spice build/netlist/detector.spice
+LAYOUTS := build/gds/bias.gds build/gds/detector.gds
 
 define timed
 set -e; begin=$$(date +%s); echo "=== $(1)"; $(2); echo "=== $(1) took $$(( $$(date +%s) - begin )) s"
@@ -46,26 +46,26 @@ $(TABLES): azuvane/tables.py azuvane/spice.py signoff/deadtime.limits.toml $(VEN
 # SIZING
 sizing: $(SIZES)
 
-$(SIZES): $(TABLES) $(SPECS) azuvane/size.py azuvane/lookup.py $(wildcard azuvane/sizing/*.py)
+$(SIZES): $(TABLES) $(SPECS) azuvane/size.py azuvane/lookup.py azuvane/kit.py $(wildcard azuvane/sizing/*.py)
 	$(VENV)/bin/azuvane size --out build/sizing
 
 # NETLISTS
 netlists: $(NETLISTS)
 
-build/netlist/detector.spice: generators/detector.py azuvane/sizing/sizes.py $(SIZES) $(HDL21_VENV)/.done
-	$(HDL21_VENV)/bin/python generators/detector.py --sizes $(SIZES) --out $@
+build/netlist/%.spice: generators/%.py generators/devices.py azuvane/sizing/sizes.py $(SIZES) $(HDL21_VENV)/.done
+	$(HDL21_VENV)/bin/python generators/$*.py --sizes $(SIZES) --out $@
 
 # LAYOUTS
 layouts: $(LAYOUTS)
 
-build/gds/detector.gds: layout/detector.py layout/geometry.py azuvane/sizing/sizes.py $(SIZES)
+build/gds/%.gds: layout/%.py layout/geometry.py azuvane/sizing/sizes.py $(SIZES)
 	mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -rd sizes=$(SIZES) -rd out=$@ -r layout/detector.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -rd sizes=$(SIZES) -rd out=$@ -r layout/$*.py
 
 # PREDICTED AGAINST NGSPICE
 compare-schematic: $(COMPARED)
 
-$(COMPARED): $(SIZES) $(NETLISTS) benches/detector.sp signoff/pending azuvane/compare.py azuvane/spice.py
+$(COMPARED): $(SIZES) $(NETLISTS) $(wildcard benches/*.sp) signoff/pending azuvane/compare.py azuvane/spice.py
 	$(VENV)/bin/azuvane compare --schematic
 	touch $@
 
@@ -87,7 +87,7 @@ check: all
 	@cat signoff/pending
 
 # SECOND PLAN REVIEW
-review: build/netlist/detector.spice
+review: $(NETLISTS)
 	mkdir -p build/review
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/review/
 	cd build/review && for deck in idle_pwm load_step_lc; do \

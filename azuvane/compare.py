@@ -2,8 +2,10 @@ import importlib
 import math
 import numbers
 import re
+import statistics
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,6 +16,10 @@ PREFIX = "azuvane:predict:"
 PENDING_ROW = re.compile(r"^([a-z][a-z0-9_]*:[a-z][a-z0-9_]*:\S+)\s+\S")
 FIT_FIGURE = "m10_clamp_ua"
 HEADINGS = ("row", "load A", "predicted", "ngspice", "error %", "verdict")
+BIAS_BENCH_FIGURES = ("reference_na", "vsw_v")
+DEEP_FIGURE = "m11_vgs_deep_v"
+MISMATCH_FIGURE = "m9_na"
+WORKERS = 2
 
 
 class CompareError(Exception):
@@ -41,7 +47,11 @@ def add_arguments(parser):
     parser.add_argument("--sizes", default="build/sizing/sizes.json")
     parser.add_argument("--tables", default="build/tables")
     parser.add_argument("--netlist", default="build/netlist/detector.spice")
+    parser.add_argument("--bias-netlist", default="build/netlist/bias.spice")
     parser.add_argument("--bench", default="benches/detector.sp")
+    parser.add_argument("--bias-bench", default="benches/bias.sp")
+    parser.add_argument("--mismatch-bench", default="benches/mismatch.sp")
+    parser.add_argument("--samples", type=int, default=40, help="mismatch samples, seeds 1 to N")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--limits", default=str(spice.LIMITS))
     parser.add_argument("--out", default="build/compare")
@@ -93,7 +103,7 @@ def table(rows):
     for row in rows:
         cells.append((
             row.name,
-            f"{row.load:g}",
+            "-" if row.load is None else f"{row.load:g}",
             f"{row.predicted:.4g}",
             f"{row.ngspice:.4g}",
             f"{row.error:+.2f}",
@@ -137,24 +147,41 @@ def number(value, what):
     return float(value)
 
 
-def row_name(figure, load):
-    return f"detector.{figure}@{load:g}A"
+def row_name(figure, load, cell="detector"):
+    return f"{cell}.{figure}" if load is None else f"{cell}.{figure}@{load:g}A"
 
 
-def predictions(detector, sizes, tables, corner, specs, load):
-    predicted = detector.predict(sizes, tables, corner, specs, load)
+def picked(figures, names, namer):
     found = {}
-    for figure in detector.COMPARED:
-        if figure not in predicted:
-            raise CompareError(f"the prediction at {load:g} A has no {figure}")
-        found[figure] = number(predicted[figure], f"{row_name(figure, load)} predicted")
-    square_law_a, table_a = detector.fit_check(sizes, tables, corner, specs, load)
-    name = row_name("fit_check", load)
-    found[FIT_FIGURE] = (
-        1e6 * number(square_law_a, f"{name} square law"),
-        1e6 * number(table_a, f"{name} table"),
-    )
+    for figure in names:
+        if figure not in figures:
+            raise CompareError(f"the prediction has no {namer(figure)}")
+        found[figure] = number(figures[figure], f"{namer(figure)} predicted")
     return found
+
+
+def measured(found, figure, name, folder):
+    if figure not in found:
+        raise CompareError(f"{name}: the bench printed no {figure}; see {folder / 'run.log'}")
+    return number(found[figure], f"{name} from ngspice")
+
+
+def mismatch_samples(args, corner, netlists):
+    """The mismatch bench at seeds 1 to N, each in its own folder, and sigma over mean in %."""
+    if args.samples < 2:
+        raise CompareError(f"{args.samples} mismatch samples give no sigma")
+
+    def sample(seed):
+        folder = Path(args.out) / "mismatch" / f"seed_{seed}"
+        found = spice.run(args.mismatch_bench, netlists, corner, folder, wanted=(MISMATCH_FIGURE,), seed=seed)
+        return measured(found, MISMATCH_FIGURE, f"mismatch seed {seed}", folder)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        values = list(pool.map(sample, range(1, args.samples + 1)))
+    mean = statistics.mean(values)
+    if mean <= 0:
+        raise CompareError(f"the mismatch samples give a mean I_M9 of {mean} nA")
+    return 100 * statistics.stdev(values) / mean
 
 
 def compare(args):
@@ -162,17 +189,20 @@ def compare(args):
     sizes_module = importlib.import_module("azuvane.sizing.sizes")
     lookup = importlib.import_module("azuvane.lookup")
     detector = importlib.import_module("azuvane.sizing.detector")
+    bias = importlib.import_module("azuvane.sizing.bias")
+    sizing = importlib.import_module("azuvane.size")
 
     # PENDING AND CORNER
     listed = listed_rows(Path(args.pending).read_text())
     corner = spice.corners(args.limits).get("tt")
     if corner is None:
         raise CompareError(f"{args.limits} has no tt corner")
-    for path, what in ((args.netlist, "netlist"), (args.bench, "bench")):
+    for path, what in ((args.netlist, "netlist"), (args.bias_netlist, "bias netlist"), (args.bench, "bench"),
+                       (args.bias_bench, "bias bench"), (args.mismatch_bench, "mismatch bench")):
         if not Path(path).is_file():
             raise CompareError(f"no {what} at {path}")
-    if not detector.COMPARED:
-        raise CompareError("the detector model compares no figure")
+    if not detector.COMPARED or not bias.COMPARED:
+        raise CompareError("the sizer compares no figure")
 
     # PREDICTIONS
     # specs.load raises an error class of its own that we do not import, so any failure there
@@ -182,7 +212,7 @@ def compare(args):
     except Exception as problem:
         raise CompareError(f"{args.specs}: {problem}") from None
     try:
-        sizes = sizes_module.read(args.sizes)
+        sizes = {cell: sizes_module.read(args.sizes, cell) for cell in ("bias", "detector")}
     except sizes_module.SizesError as problem:
         raise CompareError(f"{args.sizes}: {problem}") from None
     try:
@@ -192,21 +222,46 @@ def compare(args):
     loads = [number(load, "a load in iloads_a") for load in specs.point.get("iloads_a") or []]
     if not loads:
         raise CompareError("the specs give no load in iloads_a")
-    predicted = {load: predictions(detector, sizes, tables, corner, specs, load) for load in loads}
+    everything, _ = sizing.predict_all({corner.name: tables}, {corner.name: corner}, specs, sizes)
+    bias_figures = everything["bias"][corner.name]
+    feed = bias.feed(sizes["bias"], bias_figures)
+    predicted = {}
+    for load in loads:
+        predicted[load] = picked(everything["detector"][f"{corner.name}@{load}A"], detector.COMPARED,
+                                 lambda figure, load=load: row_name(figure, load))
+        square_law_a, table_a = detector.fit_check(sizes["detector"], tables, corner, specs, load, feed)
+        name = row_name("fit_check", load)
+        predicted[load][FIT_FIGURE] = (
+            1e6 * number(square_law_a, f"{name} square law"),
+            1e6 * number(table_a, f"{name} table"),
+        )
+    bias_predicted = picked(bias_figures, bias.COMPARED, lambda figure: row_name(figure, None, "bias"))
 
-    # NGSPICE
+    # DETECTOR BENCH
+    netlists = [args.bias_netlist, args.netlist]
     rows = []
+    deep = None
     for load in loads:
         folder = Path(args.out) / f"{corner.name}_{load:g}A"
-        found = spice.run(args.bench, args.netlist, corner, folder, {"iload": load}, wanted=detector.COMPARED)
+        found = spice.run(args.bench, netlists, corner, folder, {"iload": load}, wanted=detector.COMPARED)
         for figure in detector.COMPARED:
             name = row_name(figure, load)
-            if figure not in found:
-                raise CompareError(f"{name}: the bench printed no {figure}; see {folder / 'run.log'}")
-            ngspice = number(found[figure], f"{name} from ngspice")
-            rows.append(judge(name, load, predicted[load][figure], ngspice, listed))
+            rows.append(judge(name, load, predicted[load][figure], measured(found, figure, name, folder), listed))
         square_law_ua, table_ua = predicted[load][FIT_FIGURE]
         rows.append(judge(row_name("fit_check", load), load, square_law_ua, table_ua, listed))
+        deep = measured(found, DEEP_FIGURE, row_name(DEEP_FIGURE, None, "bias"), folder)
+
+    # BIAS BENCH AND MISMATCH
+    folder = Path(args.out) / f"{corner.name}_bias"
+    found = spice.run(args.bias_bench, [args.bias_netlist], corner, folder, wanted=BIAS_BENCH_FIGURES)
+    simulated = {figure: measured(found, figure, row_name(figure, None, "bias"), folder)
+                 for figure in BIAS_BENCH_FIGURES}
+    simulated[DEEP_FIGURE] = deep
+    simulated["mismatch_pct"] = mismatch_samples(args, corner, netlists)
+    for figure in bias.COMPARED:
+        if figure not in simulated:
+            raise CompareError(f"no bench gives bias.{figure}")
+        rows.append(judge(row_name(figure, None, "bias"), None, bias_predicted[figure], simulated[figure], listed))
     return rows
 
 
@@ -229,6 +284,7 @@ def command(args):
         f"fit_check rows hold {FIT_FIGURE}, M10's current at the clamp, "
         "from the fitted square law as predicted and from the tt table as ngspice."
     )
+    print("the bias.mismatch_pct row holds sigma(I_M9) / I_M9 in %, predicted and from the mismatch bench at seeds 1 to N.")
     print("extracted: not run, since compare --schematic reads no sign-off report")
     print("\n".join(lines))
     return code

@@ -230,8 +230,8 @@ class Table:
 
     def junction(self, vds, width_um, length_um, fingers=1):
         fingers = positive_count(fingers)
-        if fingers == 1:
-            tabled = 1
+        if fingers in self.junction_fingers:
+            tabled = fingers
         elif fingers % 2 == 0:
             tabled = 2
         else:

@@ -1,9 +1,9 @@
 import json
 from pathlib import Path
 
-from azuvane import lookup, specs
-from azuvane.sizing import detector
-from azuvane.sizing.sizes import DETECTOR, SizesError, parse, write
+from azuvane import kit, lookup, specs
+from azuvane.sizing import bias, detector
+from azuvane.sizing.sizes import SizesError, write
 from azuvane.spice import SpiceError, corners
 
 
@@ -14,18 +14,68 @@ def add_arguments(parser):
     parser.add_argument("--out", default="build/sizing")
 
 
-def report(sizes, predicted):
-    lines = ["device      width um  length um  fingers  units"]
-    for name in ("m4", "m10", "m10r", "cdetec", "delay_cap"):
+def table(sizes, names):
+    lines = ["device          width um  length um  fingers  units"]
+    for name in names:
         entry = sizes[name]
-        lines.append(f"{name:<11} {entry['width_um']:>8.2f}  {entry['length_um']:>9.2f}  {entry['fingers']:>7}  {entry['units']:>5}")
+        lines.append(f"{name:<15} {entry['width_um']:>8.2f}  {entry['length_um']:>9.2f}  {entry['fingers']:>7}"
+                     f"  {entry['units']:>5}")
+    return lines
+
+
+def report(sizes, predicted):
+    lines = table(sizes["bias"], ("core_resistor", "rail_top", "rail_cap"))
+    lines += table(sizes["detector"], ("m10", "m10r", "cb", "cdetec", "delay_cap"))[1:]
+    lines.append("")
+    lines.append("corner    I_ref nA  I_M9 nA  V_SW V  V_OFF V  bound V  stress V  drop %  dip %  sigma %")
+    for name, figures in predicted["bias"].items():
+        lines.append(f"{name:<9} {figures['reference_na']:>8.1f}  {figures['m9_na']:>7.1f}  {figures['vsw_v']:>6.3f}"
+                     f"  {figures['voff_v']:>7.3f}  {figures['vsw_bound_v']:>7.3f}  {figures['switch_stress_v']:>8.3f}"
+                     f"  {figures['switch_drop_pct']:>6.2f}  {figures['rail_dip_pct']:>5.2f}"
+                     f"  {figures['mismatch_pct']:>7.2f}")
     lines.append("")
     lines.append("case            balance ns  m9 nA  off %  tail %  window ns  V_B V  clamp V")
-    for case, figures in predicted.items():
+    for case, figures in predicted["detector"].items():
         lines.append(f"{case:<15} {figures['balance_ns']:>10.2f}  {figures['m9_na']:>5.1f}  {figures['m10_off_pct']:>5.2f}"
                      f"  {figures['tail_share_pct']:>6.2f}  {figures['window_ns']:>9.1f}  {figures['vb_v']:>5.3f}"
                      f"  {figures['vclamp_v']:>7.3f}")
     return "\n".join(lines)
+
+
+def predict_all(tables, locked, wanted, sizes, models=None):
+    """Every predicted figure of both cells at these corners, from the sizes as they stand."""
+    models = models or bias.Kit(locked)
+    bias_sizes, detector_sizes = sizes["bias"], sizes["detector"]
+    bias_predicted = {}
+    detector_predicted = {}
+    for name, corner in locked.items():
+        lx_deep = bias.deepest_lx(tables[name], wanted.point, wanted.bias)
+        figures = bias.evaluate(bias_sizes, tables[name], corner, wanted, detector_sizes, models.resistors[name],
+                                models.mismatch, lx_deep)
+        bias_predicted[name] = figures
+        feed = bias.feed(bias_sizes, figures)
+        for load in wanted.point["iloads_a"]:
+            detector_predicted[f"{name}@{load}A"] = detector.predict(detector_sizes, tables[name], corner, wanted,
+                                                                     load, feed)
+    problems = bias.finish(bias_sizes, bias_predicted, tables, detector_sizes, detector_predicted, wanted)
+    for case, figures in detector_predicted.items():
+        name = case.split("@")[0]
+        figures["switch_stress_v"] = bias_predicted[name]["switch_stress_v"]
+        figures["idd_ua"] += bias_predicted[name]["bias_idd_ua"]
+    return {"bias": bias_predicted, "detector": detector_predicted}, problems
+
+
+def size_all(tables, locked, wanted):
+    """The bias cell first, from the detector's fixed devices, then the detector on what it feeds."""
+    models = bias.Kit(locked)
+    bias_sizes, bias_predicted = bias.size(tables, locked, wanted, detector.FIXED, models)
+    feeds = {name: bias.feed(bias_sizes, figures) for name, figures in bias_predicted.items()}
+    detector_sizes, _ = detector.size(tables, locked, wanted, feeds)
+    sizes = {"bias": bias_sizes, "detector": detector_sizes}
+    predicted, problems = predict_all(tables, locked, wanted, sizes, models)
+    if problems:
+        raise detector.SizingError("; ".join(problems))
+    return sizes, predicted
 
 
 def command(args):
@@ -33,15 +83,14 @@ def command(args):
         locked = corners(args.limits)
         wanted = specs.load(args.specs)
         tables = {name: lookup.load_corner(args.tables, name) for name in locked}
-        sizes, predicted = detector.size(tables, locked, wanted)
-        parse(sizes, DETECTOR)
-    except (specs.SpecError, lookup.TableError, detector.SizingError, SizesError, SpiceError, OSError,
+        sizes, predicted = size_all(tables, locked, wanted)
+        out = Path(args.out)
+        write(out / "sizes.json", sizes)
+    except (specs.SpecError, lookup.TableError, detector.SizingError, SizesError, SpiceError, kit.KitError, OSError,
             ValueError) as error:
         print(f"size: error: {error}")
         return 1
 
-    out = Path(args.out)
-    write(out / "sizes.json", sizes)
     (out / "predicted.json").write_text(json.dumps(predicted, indent=2, sort_keys=True) + "\n")
     print(report(sizes, predicted))
     print(f"size: wrote {out / 'sizes.json'} and {out / 'predicted.json'}")

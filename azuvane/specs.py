@@ -16,7 +16,6 @@ POINT_KEYS = {
 }
 Q2_KEYS = {"finger_um": float, "fingers": int, "units": int, "length_um": float}
 DETECTOR_KEYS = {
-    "bias_na": float,
     "m9_na": float,
     "balance_floor_ns": float,
     "balance_ceiling_ns": float,
@@ -28,6 +27,20 @@ DETECTOR_KEYS = {
     "cdetec_pf": float,
     "window_ns": float,
 }
+BIAS_KEYS = {
+    "oxide_limit_v": float,
+    "load_step_peak_a": float,
+    "bond_mohm": float,
+    "lx_above_supply_v": float,
+    "supply_max_v": float,
+    "rail_margin_mv": float,
+    "rail_dip_target_pct": float,
+    "rail_dip_limit_pct": float,
+    "switch_drop_limit_pct": float,
+    "mismatch_limit_pct": float,
+    "supply_low_v": float,
+    "supply_high_v": float,
+}
 
 
 class SpecError(Exception):
@@ -38,6 +51,7 @@ class SpecError(Exception):
 class Specs:
     point: dict
     detector: dict
+    bias: dict
 
 
 def strict(data, keys, where):
@@ -92,4 +106,11 @@ def load(folder="specs"):
         raise SpecError(f"{detector_path}: the off-state target must lie below its limit")
     if detector["balance_floor_ns"] >= detector["balance_ceiling_ns"]:
         raise SpecError(f"{detector_path}: balance_floor_ns must lie below balance_ceiling_ns")
-    return Specs(point, detector)
+
+    bias_path = folder / "bias.toml"
+    bias = strict(read_toml(bias_path), BIAS_KEYS, bias_path)
+    if bias["rail_dip_target_pct"] >= bias["rail_dip_limit_pct"]:
+        raise SpecError(f"{bias_path}: the rail dip's target must lie below its limit")
+    if bias["supply_low_v"] >= bias["supply_high_v"]:
+        raise SpecError(f"{bias_path}: supply_low_v must lie below supply_high_v")
+    return Specs(point, detector, bias)

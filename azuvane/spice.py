@@ -69,16 +69,25 @@ def set_parameters(text, parameters):
     return "\n".join(lines) + "\n"
 
 
-def compose(bench, netlist, corner, parameters=None):
+def compose(bench, netlists, corner, parameters=None, seed=None):
+    """The bench with the corner's model sections and the cells' netlists. With a seed, the kit's
+    mismatch sections stand in for the corner's and the seed fixes the sample."""
+    if isinstance(netlists, (str, Path)):
+        netlists = [netlists]
     text = set_parameters(Path(bench).read_text(), {"vdd": corner.vdd, **(parameters or {})})
     title, _, rest = text.partition("\n")
+    suffix = "" if seed is None else "_mismatch"
     setup = [
-        f".lib cornerMOShv.lib mos_{corner.process}",
-        f".lib cornerRES.lib res_{corner.res}",
-        f".lib cornerCAP.lib cap_{corner.cap}",
-        f".include {Path(netlist).resolve()}",
+        f".lib cornerMOShv.lib mos_{corner.process}{suffix}",
+        f".lib cornerRES.lib res_{corner.res}{suffix}",
+        f".lib cornerCAP.lib cap_{corner.cap}{suffix}",
+        *(f".include {Path(netlist).resolve()}" for netlist in netlists),
         f".temp {corner.temp}",
     ]
+    if seed is not None:
+        if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+            raise SpiceError(f"seed {seed!r} is not a positive whole number")
+        setup.append(f".option seed={seed}")
     return title + "\n" + "\n".join(setup) + "\n" + rest
 
 
@@ -118,8 +127,8 @@ def run_deck(folder, text, kit=KIT):
     return log
 
 
-def run(bench, netlist, corner, folder, parameters=None, wanted=(), kit=KIT):
-    log = run_deck(folder, compose(bench, netlist, corner, parameters), kit)
+def run(bench, netlists, corner, folder, parameters=None, wanted=(), kit=KIT, seed=None):
+    log = run_deck(folder, compose(bench, netlists, corner, parameters, seed), kit)
     found = figures(log)
     absent = [name for name in wanted if name not in found]
     if absent:

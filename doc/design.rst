@@ -2,9 +2,9 @@ Design note
 ===========
 
 The dead-time controller regulates the dead time of the Lx falling edge by watching the
-undershoot on Lx. This note covers the parts built so far. The first is the undershoot
-detector with its on-off switch, which sets the regulated undershoot time by a charge balance
-on C_detec.
+undershoot on Lx. This note covers the parts built so far: the undershoot detector with its
+on-off switch, which sets the regulated undershoot time by a charge balance on C_detec, and the
+bias cell, which feeds the detector its currents and the switch rail.
 
 Detector
 --------
@@ -30,9 +30,19 @@ Ports
    * - VSS
      - supply
      - ground, the body of every NMOS and the guard ring
-   * - IBIAS
+   * - IDET
      - input
-     - bias current of 1 uA flowing into the cell, from a test source until the bias block exists
+     - the PMOS mirror's gate, from which the bias cell sinks the mirror's input current of
+       about 250 nA
+   * - IWIN
+     - input
+     - the source of the one-shot's starved pull-down, from which the bias cell sinks about 1 uA
+   * - VSW
+     - input
+     - the switch rail from the bias cell, about 2.2 V
+   * - VOFF
+     - input
+     - M11's rest level from the bias cell, about 1.3 V
    * - PWM
      - input
      - the converter's PWM, high while Q1 conducts
@@ -52,15 +62,12 @@ Circuit
    * - group
      - devices
      - role
-   * - NMOS mirror
-     - M3 (diode on IBIAS), M4
-     - takes the 1 uA bias down to about 50 nA. The sizer sets M4's width against M3's 20 um
-       with M4's real drain voltage counted.
    * - PMOS mirror
-     - M5 and M6 (input), M9 and M8 (output to v_detec), M7 (output to V_B)
+     - M5 and M6 (input on IDET), M9 and M8 (output to v_detec), M7 (output to V_B)
      - self-cascode mirror. The long units M5, M7 and M9 have their sources on VDD, the wide
        units M6 and M8 act as cascodes, so M9 keeps its current with v_detec within about
-       0.3 V of VDD. M5, M8 and M9 are two units each, M7 is one.
+       0.3 V of VDD. M5 and M6 are five units each and M9 and M8 one, so I_M9 is a fifth of the
+       input current. M7 is half a unit.
    * - gate bias
      - M10R, R_B, C_B
      - M7 drives I_B, about half of I_M9, through R_B (four rhigh segments, about 300 kOhm)
@@ -72,27 +79,76 @@ Circuit
    * - on-off switch
      - M11, M12, M13
      - M11 and M12 in series connect Lx to M10's source node S during the window. M13 holds S
-       at ground outside it.
+       at ground outside it. M11 and M12 are 0.5 um wide, so their drop at M10's clamp current
+       narrows the spread of the balance (finding P4).
    * - window one-shot
      - inverter, starved inverter with delay_cap, expiry inverter, NOR, output inverter
      - opens the switch at the PWM falling edge for about 60 ns. The starved inverter's
-       pull-down mirrors IBIAS, so the window follows the bias current.
+       pull-down is the bias cell's window current on IWIN, so the window follows the bias.
+   * - switch drivers
+     - hold_driver, window_driver, shield_driver
+     - drive the gates of M13, M12 and M11 from the switch rail V_SW
 
-The sizer sets M4, M10, the replica M10R, C_B, C_detec and delay_cap. The mirror units, R_B,
-the switch and the one-shot's logic are fixed choices held in the sizer's table of hand-chosen
-devices.
+The sizer sets M10, the replica M10R, C_B, C_detec and delay_cap. The mirror units, R_B, the
+switch, the drivers and the one-shot's logic are fixed choices held in the sizer's table of
+hand-chosen devices.
 
 Window
 ~~~~~~
 
-The PWM falling edge opens the window at once through the NOR. The starved inverter then
-discharges delay_cap at the mirrored bias current, and the window closes when the expiry
-inverter trips. A PWM rising edge recharges delay_cap through the unstarved PMOS while the NOR
+The PWM falling edge opens the window through the NOR and the drivers. The starved inverter
+then discharges delay_cap at the bias cell's window current, and the window closes when the
+expiry inverter trips. A PWM rising edge recharges delay_cap through the unstarved PMOS while the NOR
 holds the window shut, so Lx at the rising edge is never seen. The expiry inverter is long and
 narrow so that its input's slow ramp draws little current.
 
-Outside the window Lx still dips below ground at the rising edge. M11 and M12 then conduct
-weakly with their gates at 0 V, and M13 holds S within a few tens of millivolts of ground.
+Outside the window Lx still dips below ground at the rising edge. M11 then conducts with its
+gate at V_OFF, M12 conducts weakly with its gate at 0 V, and M13 holds S within a few tens of
+millivolts of ground.
+
+Switch rail
+~~~~~~~~~~~
+
+During the undershoot the switch's channel sits at the clamp, so a gate driven from VDD saw VDD
+plus the clamp depth, up to 4.56 V on the first extracted detector (finding P1). The drivers
+now swing the gates on V_SW from the bias cell instead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - driver
+     - input
+     - output, rails
+     - gate level, window open
+     - gate level, window closed
+   * - hold_driver
+     - the NOR's output ``open``
+     - window_b to M13, V_SW and VSS
+     - 0 V
+     - V_SW
+   * - window_driver
+     - ``closed``, the window inverter's output
+     - window to M12, V_SW and VSS
+     - V_SW
+     - 0 V
+   * - shield_driver
+     - ``closed``
+     - shield to M11, V_SW and V_OFF
+     - V_SW
+     - V_OFF
+
+With reversed inductor current Lx rises a volt above the supply while the window is closed, so a
+gate resting at 0 V would see 4.6 V to its drain (finding F1). We chose the remedy that finding
+names. M11 rests at V_OFF, at least 1.0 V, and shields M12, whose gate swings from 0 V to V_SW
+and blocks the rising-edge dip. M11's middle node then sits a threshold below V_OFF, about
+0.6 V, and M12 sees no more than that. M13's gate rests at V_SW rather than VDD, since S dips a
+few tens of millivolts below ground at the rising edge and VDD reaches 3.63 V at ff_cold. The
+PMOS of each driver keeps its well on VDD, which raises its threshold by a few hundred
+millivolts and leaves it well on with 2 V of gate drive.
+
+A gate input from the VDD side turns the V_SW driver's PMOS fully off, since the gate then
+sits above the PMOS source. The NMOS of shield_driver has its source on V_OFF, so it takes its
+input from ``closed`` on the VDD side, which gives it about 2 V of gate drive.
 
 Supply steps
 ~~~~~~~~~~~~
@@ -102,14 +158,124 @@ it, so the starving PMOS sees no change in gate drive. Returned to ground, C_det
 v_detec still, and M9 would need 0.33 V * C_detec / I_M9, about 13 us for our 2 pF, to correct a
 10 % step (second plan review, case R4).
 
+Bias cell
+---------
+
+The bias cell holds a self-biased reference of about 1 uA and copies it to each consumer. It
+also makes the switch rail V_SW and M11's rest level V_OFF. The power-on preset of the
+architecture's bias block comes with the filter.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - use
+   * - VDD
+     - supply
+     - core supply, 2.97 V to 3.63 V
+   * - VSS
+     - supply
+     - ground and the body of every NMOS
+   * - IDET
+     - output
+     - sinks the detector mirror's input, about 250 nA, a quarter of the reference
+   * - IWIN
+     - output
+     - sinks the window one-shot's current, about 1 uA
+   * - ISPARE1, ISPARE2
+     - output
+     - sink about 1 uA each for the filter's OTAs. Until the filter exists the benches tie them
+       to a supply, and the current budget counts them.
+   * - VSW
+     - output
+     - the switch rail, about 2.2 V at tt
+   * - VOFF
+     - output
+     - M11's rest level, about 1.3 V at tt
+
+Circuit
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices
+     - role
+   * - reference core
+     - core_n, core_n_wide, core_p, core_p_diode, core_resistor
+     - beta multiplier. core_n_wide has eight times core_n's width and its source on
+       core_resistor, six rppd segments of about 14 kOhm in series. The PMOS pair mirrors the
+       branch currents. core_n and core_n_wide run near weak inversion, so the current follows
+       n U_T ln 8 / R.
+   * - start-up
+     - startup_leak, startup_sense, startup_pull, startup_cap
+     - leaves the zero-current state. The node kick rises with the supply through startup_cap and
+       through the leakage of the wide startup_leak, which outweighs the narrow startup_sense, so
+       startup_pull draws pbias down. Once the core runs, startup_sense holds kick at ground and
+       the start-up draws nothing.
+   * - output mirror
+     - sink_source, sink_diode, detector_sink, window_sink, spare_sink_1, spare_sink_2
+     - sink_source copies the core's current into sink_diode, four units of 2 um by 8 um. The
+       sinks are units of the same size, one for IDET and four for each of the others.
+   * - switch rail
+     - rail_source, rail_top, rail_middle, rail_bottom, rail_cap
+     - rail_source feeds half the reference into three diode-connected NMOS in series. V_SW is
+       the top of the stack and V_OFF the node two diodes up. rail_cap (C_SW) decouples V_SW.
+
+The core resistor is rppd rather than rhigh. Its sheet moves by 10 % between the kit's corners
+against 25 % for rhigh, its temperature coefficient is +170 ppm/K against -2300 ppm/K, and its
+mismatch coefficient is 1.5 % um against 5 % um. A core near weak inversion makes a current that
+rises with absolute temperature, which the PTAT part of the balance's spread follows. The
+locked corners pair ss with 125 C and ff with -40 C, and the reference sits within 1.0 uA to
+1.12 uA across them.
+
+The stack of diodes makes V_SW fall when hot and when the process is slow. That is the way the
+clamp moves too, since Q2 clamps deepest at ss and 125 C, so the oxide bound and V_SW move
+together. V_OFF at two diodes up is 1.2 V to 1.3 V, above the 1.0 V that M11 needs.
+
+Sizes
+~~~~~
+
+The sizer sets the core resistor's length, the width of the rail's diodes and C_SW. Every other
+device is a fixed choice in the sizer's table of hand-chosen devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - size
+   * - core_p, core_p_diode, sink_source
+     - two units of 2 um by 8 um each
+   * - rail_source
+     - one unit of 2 um by 8 um
+   * - core_n, core_n_wide
+     - one and eight units of 10 um by 4 um
+   * - core_resistor
+     - six rppd segments of 0.5 um by 27.42 um
+   * - sink_diode, detector_sink, window_sink, spare_sink_1, spare_sink_2
+     - four, one, four, four and four units of 2 um by 8 um
+   * - rail_top, rail_middle, rail_bottom
+     - 8.15 um by 1 um each
+   * - rail_cap
+     - MIM, 15.6 um square
+   * - startup_leak, startup_sense, startup_pull, startup_cap
+     - 10 um by 0.5 um, 0.3 um by 4 um, 1 um by 1 um, MIM 5 um square
+
 Sizing
 ------
 
-``azuvane size`` reads the operating point (``specs/operating_point.toml``) and the detector's
-targets (``specs/detector.toml``), looks every device up in the ngspice tables at its real
-terminal voltages, and writes ``build/sizing/sizes.json`` and ``build/sizing/predicted.json``.
-The generator and the layout read the sizes from there. The symbols below are those of
-``azuvane/sizing/detector.py``.
+``azuvane size`` reads the operating point (``specs/operating_point.toml``), the detector's
+targets (``specs/detector.toml``) and the bias cell's (``specs/bias.toml``), looks every device
+up in the ngspice tables at its real terminal voltages, and writes ``build/sizing/sizes.json``
+and ``build/sizing/predicted.json``, each with a section for each cell. The generators and the
+layouts read the sizes from there. The bias cell is sized first, from the detector's fixed
+devices, and the detector then on what the bias cell feeds it at each corner. The symbols below
+are those of ``azuvane/sizing/detector.py`` and ``azuvane/sizing/bias.py``.
 
 Device tables
 ~~~~~~~~~~~~~
@@ -137,7 +303,9 @@ The tables hold the drain terminal current ``id``, the channel current ``ich`` (
 without the junctions), gm, gds, cgg, the drain junction capacitance ``cjd`` and V_T, all per
 um of width. The PMOS is tabled in magnitudes. A second table holds the drain current with
 the gate and body at the source for V_DS from -2 V to 0 V, which is Q2's clamp with its gate
-off, for one finger and for fingers that share a drain. The passives hold rhigh's resistance
+off, for one finger, for two fingers that share a drain and for the 1000 fingers of the power
+stage's Q2. 1000 fingers clamp deeper than 500 pairs (finding G1), so Q2 is looked up in its own
+column. The passives hold rhigh's resistance
 and the MIM's capacitance at the corner's ``res`` and ``cap`` sections. The lookup
 interpolates four points an axis, in asinh of the current along vgs, vsb, length and width and
 in plain current along vds. The tables need abstol at 1e-18 A, since the default of 1 pA left
@@ -146,10 +314,10 @@ weak-inversion currents up to 40 % off.
 Mirror
 ~~~~~~
 
-``vgs3`` is M3's gate voltage at ``bias_na``. ``i_m4`` is M4's drain current at ``vgs3`` with
-its drain on ``gate``, the PMOS gate that the self-cascode M5 and M6 need to pass ``i_m4``.
+``i_in`` is the bias cell's detector_sink current at the bias cell's ``sink_gate`` voltage,
+with its drain on ``gate``, the PMOS gate that the self-cascode M5 and M6 need to pass ``i_in``.
 ``i_m9`` is the current of M9 under its cascode M8, with M8's drain on v_detec, held 1 V below
-VDD as in the bench. The sizer scales M4 until ``i_m9`` is 50 nA at tt.
+VDD as in the bench. The bias cell's core resistor sets ``i_m9`` to 50 nA at tt.
 
 Gate bias and the off state
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -174,8 +342,8 @@ Lx levels
 
 ``vclamp`` is the drain voltage at which Q2, off, carries ``-i_peak`` in the junction table.
 ``vtail = -i_peak / gds``, with gds of Q2 at V_GS = VDD and V_DS = 0, where the device is
-symmetric and may be taken either way round. Until the power stage is sized, Q2 is 1000
-single-finger devices of 10 um, as in the bench.
+symmetric and may be taken either way round. Until the power stage is sized, Q2 is 10 mm as
+1000 fingers of 10 um that share their drains, as in the bench.
 
 M10 at its real terminals
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -229,7 +397,7 @@ showed V_B falling from 0.37 V to 0.07 V and recovering over tens of nanoseconds
 
     C_B = cgg_M10 * (VDD - vclamp) / vb_kick
 
-with ``vb_kick`` at 20 mV. That puts C_B near 0.6 pF.
+with ``vb_kick`` at 20 mV. That puts C_B near 1 pF at the sizes of this note.
 
 Window and supply current
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -237,29 +405,98 @@ Window and supply current
     t_window = (C_node * VDD - (C_node + C_tail) * V_trip) / I_sink
 
 ``C_node`` is delay_cap with the expiry inverter's gates and the drains on the delay node,
-``C_tail`` the node between delay_n and delay_source, which rests at 0 V and takes its share
-of the charge as the window opens. ``I_sink`` is delay_source's current at ``vgs3``, and
-``V_trip`` the expiry inverter's switching point from the tables. The sizer sets delay_cap for
-60 ns at tt.
+``C_tail`` is IWIN, which rests at 0 V and takes its share of the charge as the window opens.
+``I_sink`` is the bias cell's window_sink current at ``sink_gate``, and ``V_trip`` the expiry
+inverter's switching point from the tables. The sizer sets delay_cap for 60 ns at tt.
 
-The cell's VDD current is the bias, ``i_m4``, ``i_m9`` and ``i_b``, plus the charge drawn each
-period: the delay node's recharge, the expiry inverter's and the logic's current while the
-delay node falls, the logic's own nodes, and the charge that the NOR gives M11 and M12 when Lx
-pulls their channels to the clamp.
+The detector's VDD current is ``i_in``, ``i_m9`` and ``i_b``, plus the charge drawn each period:
+the delay node's recharge, the expiry inverter's and the logic's current while the delay node
+falls, and the logic's own nodes on the VDD side. The switch's gates and their drivers swing on
+V_SW, which the bias cell feeds from a fixed current, so they add nothing to VDD. The bench's
+VDD feeds both cells, so the compared figure adds the bias cell's own current.
 
-Open-loop bench
----------------
+Bias cell sizing
+~~~~~~~~~~~~~~~~
 
-The detector bench drives PWM at 1 MHz with a duty of 1.8 V / VDD and drives Lx with the
-undershoot of a falling edge. Lx falls 3 ns after the PWM falling edge, sits at the clamp
-voltage for the undershoot time, then at -i_L R_on until the PWM rising edge, dips to the
-clamp voltage for a 10 ns rising-edge dead time and returns to VDD. The clamp and tail levels
-come from a 10 mm Q2 (sg13_hv_nmos, L = 0.45 um) in the bench, off for the clamp and on for the
-tail, carrying the peak inductor current of the falling edge at 0.1 A and at 0.6 A. They follow
-the corner.
+``core`` solves the beta multiplier for the current ``I`` of the core_n_wide branch,
+
+    V_GS,core_n(I) - V_GS,core_n_wide(I, V_SB = I R) - I R = 0
+
+with core_n's current taken through core_p at its real drain voltage. The resistance comes from
+the kit's model files, not from a table.
+
+    R = N * rsh * l / (w + xw) * (1 + tc1 * dT + tc2 * dT^2)
+
+``rsh`` is the sheet value of rppd at the corner's ``res`` section of the kit's resistor corners,
+``xw``, ``tc1`` and ``tc2`` come from the rppd model, dT is the temperature less 27 C and N is
+the number of segments. The end resistance is left out, 0.2 % to 0.45 % against ngspice. The
+sizer sets the segment length so that ``i_m9`` is 50 nA at tt.
+
+``mirror_out`` solves a PMOS output on pbias into its load at the real drain voltage. The sinks
+are looked up at ``sink_gate`` with their own drains, so ``reference_na`` is spare_sink_1's
+current with its drain on VDD, where the bias bench reads it.
+
+    lx_deep = V_clamp(Q2, load_step_peak_a) - load_step_peak_a * R_bond
+    V_SW = V_GS,bottom(I_rail) + V_GS,middle(I_rail, V_SB = V_low) + V_GS,top(I_rail, V_SB = V_OFF)
+
+``lx_deep`` takes the 0.9 A of the load step from the 1000-finger column of the junction table
+and the 50 mOhm PGND bond. The rail's diodes are widened until V_SW sits 50 mV below the oxide's
+bound, ``oxide_limit_v + lx_deep``, at the corner that binds, which is ss_hot.
+
+``stress`` gives the largest gate-source and gate-drain voltage of M11, M12 and M13 in the two
+hard cases. Open at the deepest clamp, M11's and M12's gates are at V_SW over channels near
+``lx_deep``, and M13's at 0 V over S. Closed with Lx at 3.63 V plus 1.0 V, M11's gate is at
+V_OFF over Lx and over the middle node a threshold below V_OFF, M12's is at 0 V over that node
+and M13's at V_SW over ground. ``series_drop`` solves S above Lx with M10's predicted clamp
+current through M11 and M12 at V_SW, and the sizer holds it below 10 % of the clamp depth at
+every locked corner.
+
+C_SW is sized so that the charge of the opening edge pulls V_SW down by ``rail_dip_target_pct``.
+
+    C_SW = Q_open / (rail_dip_target_pct * V_SW)
+
+``Q_open`` counts M11's and M12's gates charged to V_SW over channels at the clamp of the
+heaviest load and the drains of their drivers. The schematic's dip came out about twice what
+that charge gives and the extracted dip about three times the schematic's, so the target is 1 %
+against the 10 % of the detector_rail_dip row.
+
+``mismatch`` gives sigma(I_M9) / I_M9 from the kit's Pelgrom coefficients, which the sizer reads
+from the thick-oxide statistical model file under PDK_ROOT (7 mV um and 0.5 % um for the NMOS,
+4.5 mV um and 0.4 % um for the PMOS, divided by the square root of each device's W L). A mirror
+from an input device to an output device contributes
+
+    sigma_pair^2 = (gm/I)_out^2 * (sigma_VT,in^2 + sigma_VT,out^2)
+                   + ((gm/I)_out / (gm/I)_in)^2 * sigma_u,in^2 + sigma_u,out^2
+
+for the three mirrors pbias to sink_source, sink_gate to detector_sink and IDET to M9. The core
+contributes each of its devices' shifts divided by ``I * f'(I)``, with f the core's equation
+above and its slope taken from the tables, and the resistor's sheet and dimension mismatch from
+the kit's rppd mismatch model. At tt the largest terms are detector_sink at 2.1 %, M9 at 1.5 %
+and core_n at 1.3 %, and the total is 3.0 %.
+
+The reference's change over the supply range is ``reference_na`` at 3.63 V less that at 2.97 V,
+at the corner's process and temperature.
+
+Benches
+-------
+
+Detector bench
+~~~~~~~~~~~~~~
+
+The detector bench instantiates the bias cell and the detector together, with no test source.
+It drives PWM at 1 MHz with a duty of 1.8 V / VDD and drives Lx with the undershoot of a falling
+edge. Lx falls 3 ns after the PWM falling edge, sits at the clamp voltage for the undershoot
+time, then at -i_L R_on until the PWM rising edge, dips to the clamp voltage for a 10 ns
+rising-edge dead time and returns to VDD. The clamp and tail levels come from a 10 mm Q2 of
+1000 fingers of 10 um (sg13_hv_nmos, L = 0.45 um) in the bench, off for the clamp and on for the
+tail, carrying the peak inductor current of the falling edge at 0.1 A and at 0.6 A. A third Q2
+carries the load step's 0.9 A through a 50 mOhm PGND bond. The bias cell's spare outputs draw
+from a source of their own, so the bench's VDD current holds the two cells alone.
 
 A source holds v_detec 1 V below VDD through a switch, so the net charge into it over one
-period measures the balance. The bench prints these figures.
+period measures the balance. Two further runs put the switch through its hard cases: the
+undershoot of the balance at the 0.9 A clamp, and Lx a volt above VDD in both dead times with Q2
+on in between, as reversed inductor current gives. The bench prints these figures.
 
 .. list-table::
    :header-rows: 1
@@ -267,7 +504,8 @@ period measures the balance. The bench prints these figures.
    * - figure
      - how it is measured
    * - balance_ns
-     - secant search on the undershoot time, from two runs at 3 ns and 12 ns and two more
+     - false position with the Illinois step on the undershoot time, from runs at 3 ns and 12 ns
+       and three more inside the bracket
    * - m9_na
      - mean held current in the window with Lx high, which turns M10 hard off
    * - m10_off_na, m10_off_pct
@@ -275,43 +513,93 @@ period measures the balance. The bench prints these figures.
        runs carry the same disturbance of the mirror by the one-shot, so the difference is M10's
        drain current with S at ground.
    * - tail_share_pct
-     - charge taken with Lx at the tail level for the whole window, as a share of I_M9 T_sw.
-       This is an upper bound of the second term of the balance.
+     - charge taken over the window with Lx at the tail level, against the run with Lx at
+       ground, as a share of I_M9 T_sw. This is an upper bound of the second term of the
+       balance.
    * - window_ns
-     - the window's width at VDD / 2
+     - the width of M12's gate pulse at half of V_SW
    * - supply_follow_pct
      - change of v_detec across a 10 % VDD step in 1 us, as a share of the step, with v_detec
        running free at the balance and the drift of the period before taken out
    * - idd_ua
-     - mean VDD current of the cell, the 1 uA bias included
-   * - vclamp_v, vtail_v
-     - the clamp and tail levels of Lx, from the Q2 stand-in at the operating point
-   * - switch_vgs_max_v
-     - the greatest gate-source voltage of M11 over the period with the undershoot at the
-       balance
+     - mean VDD current of the bias cell and the detector
+   * - vclamp_v, vtail_v, vdeep_v
+     - the clamp and tail levels of Lx and the 0.9 A clamp through the bond, from the Q2
+       references at the operating point
+   * - vsw_v, voff_v
+     - the rails at the operating point
+   * - switch_stress_v
+     - the largest gate-source and gate-drain voltage of M11, M12 and M13 over the second period
+       of the balance run and of both hard cases
+   * - m11_vgs_deep_v
+     - the largest gate-source voltage of M11 at the 0.9 A clamp
+   * - vsw_dip_pct
+     - the largest fall of V_SW within 35 ns of the opening edge, in the balance run and at the
+       0.9 A clamp, as a share of V_SW before the edge
 
-Every figure is printed as a plain ``name = number`` line, which both ``signoff run`` and the
-tool's own runner read.
+The charge over a period carries about a femtocoulomb of numerical noise on the extracted
+netlist. A secant step through two close points once threw the balance at ff_cold and 0.1 A to
+1.89 ns, outside its bracket, so the search keeps a bracket. The tail share is the difference of
+two window charges that differ by under a femtocoulomb at 0.1 A. On the schematic at ff_cold and
+0.1 A it read -1.3 % and +1.1 % in two runs whose C_SW differed, 11 um and 15.6 um square. It
+holds its 10 % bound, but it does not resolve the tail term at light load.
+
+Bias bench
+~~~~~~~~~~
+
+The bias bench runs the bias cell alone. IDET sinks into a source 1.1 V below VDD, IWIN into
+1.5 V and the spare outputs into VDD through ammeters. An operating point gives the levels, two
+more at 2.97 V and 3.63 V at the corner's process and temperature give the line change, and two
+transient runs ramp the supply from 0 V in 1 us and in 100 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is measured
+   * - reference_na
+     - spare_sink_1's current with its drain on VDD, a 1:1 copy of the core's current
+   * - detector_input_na, window_na
+     - the currents that IDET and IWIN sink
+   * - vsw_v, voff_v
+     - the rails with no load
+   * - bias_idd_ua
+     - the cell's own VDD current, without the outputs
+   * - reference_change_pct
+     - reference_na at 3.63 V less that at 2.97 V, as a share of reference_na at the corner
+   * - startup_1us_us, startup_100us_us
+     - the time from the start of the ramp at which reference_na last crosses 95 % of its
+       final value
+
+The start-up runs use a step cap of 5 ns and 50 ns with reltol 1e-4.
+
+Mismatch bench
+~~~~~~~~~~~~~~
+
+The mismatch bench holds PWM high, so the window stays shut and M13 holds S at ground, and takes
+an operating point of both cells with v_detec held 1 V below VDD. It prints ``m9_na``, the held
+current, which is I_M9 less M10's off-state current of half a percent. The row
+detector_mirror_matching runs it at 40 fixed seeds at tt and holds sigma over mean at 5 %.
 
 The rows of ``signoff/deadtime.toml`` hold these figures to the design's targets at every
-locked corner, on the extracted detector.
+locked corner, on the extracted cells.
 
 The extracted netlist leaves each rhigh body floating, and without help its operating point
-needs ngspice's transient fallback. The bench therefore puts a 1 TOhm shunt on every node. It
-carries under 4 pA, against an off-state current of about 0.2 nA.
+needs ngspice's transient fallback. The detector and mismatch benches therefore put a 1 TOhm
+shunt on every node. It carries under 4 pA, against an off-state current of about 0.2 nA.
 
 Predicted against ngspice
 -------------------------
 
-``azuvane compare --schematic`` runs the detector bench at tt on the schematic netlist, once for
-each load, and prints each figure that the sizer predicts beside its ngspice figure. A row
-misses when the two differ by more than 15 %. The fit check compares the fitted square law with
-the table at M10's clamp point. The command exits 1 on a miss that ``signoff/pending`` does not
-list by its exact row name (``azuvane:predict:detector.balance_ns@0.1A``, say), and also when a
-listed row is met or names no row. It reads no sign-off report, so the extracted column is not
-run. ``make`` runs it.
+``azuvane compare --schematic`` runs the detector bench at tt on the schematic netlists, once
+for each load, the bias bench once and the mismatch bench at seeds 1 to 40, and prints each
+figure that the sizer predicts beside its ngspice figure. A row misses when the two differ by
+more than 15 %. The fit check compares the fitted square law with the table at M10's clamp
+point. The command exits 1 on a miss that ``signoff/pending`` does not list by its exact row
+name (``azuvane:predict:detector.balance_ns@0.1A``, say), and also when a listed row is met or
+names no row. It reads no sign-off report, so the extracted column is not run. ``make`` runs it.
 
-These rows come from ``make`` at the commit that adds this section.
+These rows come from ``make`` at the commit that adds this section. Every row is within 15 %.
 
 .. list-table::
    :header-rows: 1
@@ -323,64 +611,83 @@ These rows come from ``make`` at the commit that adds this section.
      - 0.6 A ngspice
    * - balance_ns
      - 6.33
-     - 6.56
-     - 3.57
-     - 3.82
+     - 6.28
+     - 3.21
+     - 3.15
    * - m9_na
-     - 50.09
-     - 51.14
-     - 50.09
-     - 51.14
+     - 50.0
+     - 49.9
+     - 50.0
+     - 49.9
    * - m10_off_pct
-     - 0.480
-     - 0.516
-     - 0.480
-     - 0.517
+     - 0.462
+     - 0.479
+     - 0.462
+     - 0.469
    * - tail_share_pct
-     - 0.033
-     - 0.034
-     - 0.85
-     - 0.86
+     - 0.031
+     - 0.030
+     - 0.82
+     - 0.79
    * - window_ns
-     - 60.1
-     - 60.6
-     - 60.1
-     - 60.6
+     - 60.0
+     - 55.6
+     - 60.0
+     - 55.6
    * - vclamp_v
-     - -0.717
-     - -0.716
-     - -0.991
-     - -0.961
+     - -0.719
+     - -0.719
+     - -1.102
+     - -1.102
    * - vtail_v
      - -0.0197
      - -0.0196
      - -0.0894
      - -0.0889
-   * - switch_vgs_max_v
-     - 4.02
-     - 4.02
-     - 4.29
-     - 4.26
+   * - switch_stress_v
+     - 3.50
+     - 3.46
+     - 3.50
+     - 3.46
    * - idd_ua
-     - 1.49
-     - 1.71
-     - 1.50
-     - 1.71
+     - 4.02
+     - 4.23
+     - 4.02
+     - 4.25
    * - supply_follow_pct
      - 100.0
      - 100.2
      - 100.0
-     - 100.3
+     - 100.2
    * - fit check, uA
-     - 7.49
-     - 7.49
-     - 12.28
-     - 12.28
+     - 7.45
+     - 7.44
+     - 13.28
+     - 13.28
 
-Every row is within 15 %. The supply current is the loosest at -13 %. The sizer counts the
-one-shot's logic at its static transfer points while the delay node falls. A run of the bench
-at tt and 0.1 A with the source of each logic PMOS on its own 0 V ammeter showed the NOR
-drawing 174 fC a period, more than that model gives.
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - predicted
+     - ngspice
+   * - bias.reference_na
+     - 1020
+     - 1023
+   * - bias.vsw_v
+     - 2.209
+     - 2.210
+   * - bias.m11_vgs_deep_v
+     - 3.50
+     - 3.46
+   * - bias.mismatch_pct
+     - 3.04
+     - 3.07 (40 samples)
+
+The window is the loosest row at +8 %. It was within 1 % while the detector's own delay_source
+sank the one-shot's current, and the one-shot closes 4.4 ns early on the schematic now, on the
+NOR's output as on M12's gate. The supply current is 5 % low, since the model counts the
+one-shot's logic at its static transfer points.
 
 The balance-factor fault drops the 1/2 from the balance equation (``tests/faults/
 balance_factor.patch``). It leaves the fit alone, so the fit check stays OK while the predicted
@@ -388,116 +695,170 @@ balance falls to about half the ngspice figure and both balance rows miss. A pyt
 a copy, and so does the faults check of ``signoff run``.
 
 Results
-~~~~~~~
+-------
 
-These figures come from ``signoff run signoff/deadtime.toml`` on the extracted detector (RC
-parasitics), at the commit that adds this note.
+These figures come from ``signoff run signoff/deadtime.toml`` on the extracted bias and
+detector (RC parasitics), at the sizes of the commit that adds this note. Every row holds at
+every locked corner and both loads.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - load
-     - clamp
      - balance
      - I_M9
      - M10 off
      - tail share
      - window
-     - supply follow
-     - M11 V_GS
+     - switch stress
+     - V_SW dip
      - VDD current
    * - tt
      - 0.1 A
-     - -0.716 V
-     - 6.59 ns
-     - 51.1 nA
-     - 0.59 %
-     - 0.05 %
-     - 74.6 ns
-     - 99.9 %
-     - 4.02 V
-     - 1.92 uA
+     - 6.27 ns
+     - 49.8 nA
+     - 0.53 %
+     - 0.11 %
+     - 71.8 ns
+     - 3.37 V
+     - 6.1 %
+     - 4.61 uA
    * - tt
      - 0.6 A
-     - -0.961 V
-     - 3.84 ns
-     - 51.1 nA
-     - 0.59 %
-     - 1.15 %
-     - 74.6 ns
-     - 99.8 %
-     - 4.26 V
-     - 1.92 uA
+     - 3.10 ns
+     - 49.8 nA
+     - 0.61 %
+     - 0.98 %
+     - 71.8 ns
+     - 3.37 V
+     - 6.2 %
+     - 4.61 uA
    * - ss_hot
      - 0.1 A
-     - -0.701 V
-     - 14.16 ns
-     - 46.6 nA
-     - 0.53 %
-     - 0.05 %
-     - 77.1 ns
-     - 99.8 %
-     - 3.67 V
-     - 1.68 uA
+     - 13.20 ns
+     - 55.4 nA
+     - 0.48 %
+     - 0.04 %
+     - 62.2 ns
+     - 3.47 V
+     - 5.6 %
+     - 4.79 uA
    * - ss_hot
      - 0.6 A
-     - -0.920 V
-     - 9.96 ns
-     - 46.6 nA
-     - 0.53 %
-     - 1.65 %
-     - 77.1 ns
-     - 99.7 %
-     - 3.89 V
-     - 1.67 uA
+     - 8.59 ns
+     - 55.4 nA
+     - 0.48 %
+     - 1.31 %
+     - 62.2 ns
+     - 3.47 V
+     - 5.6 %
+     - 4.79 uA
    * - ff_cold
      - 0.1 A
-     - -0.665 V
-     - 4.93 ns
-     - 58.3 nA
-     - 0.67 %
-     - 0.18 %
-     - 71.9 ns
-     - 99.7 %
-     - 4.30 V
-     - 2.35 uA
+     - 4.03 ns
+     - 48.1 nA
+     - 0.58 %
+     - 0.10 %
+     - 73.1 ns
+     - 3.30 V
+     - 7.1 %
+     - 4.95 uA
    * - ff_cold
      - 0.6 A
-     - -0.929 V
-     - 2.43 ns
-     - 58.3 nA
-     - 0.67 %
-     - 1.04 %
-     - 71.9 ns
-     - 100.0 %
-     - 4.56 V
-     - 2.35 uA
+     - 2.26 ns
+     - 48.1 nA
+     - 0.57 %
+     - 1.26 %
+     - 73.1 ns
+     - 3.30 V
+     - 7.1 %
+     - 4.95 uA
 
-Every row meets its target but one. M11 and M12 take their gates from VDD, so during the
-undershoot their gate-source voltage is VDD plus the clamp depth, up to 4.56 V at ff_cold and
-0.6 A. That is above the 3.63 V top of the supply range that the thick oxide serves, and the row
-detector_switch_stress stays on the pending list. We plan a reduced gate rail for the switch
-with the bias block, which can bias it.
+The supply follows a 10 % VDD step by 99.3 % to 100.0 % at every corner and load. sigma(I_M9) /
+I_M9 from 40 samples at tt is 3.5 %, against 3.0 % predicted and 3.1 % from the schematic.
 
-Extraction lengthens the window by about a quarter (60.1 ns predicted, 74.6 ns extracted at tt),
-since the wiring adds to the delay node. The balance at ss_hot and 0.1 A, 14.16 ns, is the
-closest to its bound of 15 ns.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - reference predicted
+     - reference extracted
+     - V_SW predicted
+     - V_SW extracted
+     - V_OFF
+     - line change
+     - start-up, 1 us ramp
+     - start-up, 100 us ramp
+     - bias VDD current
+   * - tt
+     - 1020 nA
+     - 1021 nA
+     - 2.209 V
+     - 2.210 V
+     - 1.318 V
+     - 4.3 %
+     - 0.47 us
+     - 52.5 us
+     - 3.42 uA
+   * - ss_hot
+     - 1119 nA
+     - 1122 nA
+     - 2.057 V
+     - 2.058 V
+     - 1.209 V
+     - 3.8 %
+     - 0.53 us
+     - 43.4 us
+     - 3.82 uA
+   * - ff_cold
+     - 1009 nA
+     - 1014 nA
+     - 2.207 V
+     - 2.207 V
+     - 1.327 V
+     - 4.7 %
+     - 0.41 us
+     - 77.0 us
+     - 3.31 uA
+
+The reference reaches 95 % of its final value once the supply passes about 1.5 V, so with the
+1 us ramp it settles before the ramp ends, and with the 100 us ramp it follows the supply.
+
+The switch's largest gate voltage is 3.47 V at ss_hot, in the case of the 0.9 A clamp, against
+3.58 V predicted, since V_SW has dipped by then. On the schematic V_SW fell in two steps, at the
+opening edge and again when Lx fell and pulled the gates down through their channels, 2.2 % in
+all at tt. The extracted wiring on the gate nets about triples that.
+
+Extraction lengthens the window by about 30 % at tt (55.6 ns on the schematic, 71.8 ns
+extracted), since the wiring adds to the delay node. The balance spans 2.26 ns to 13.20 ns
+against the 2 ns to 15 ns of the detector_balance row. Before the switch was narrowed the
+schematic reached 1.87 ns at ff_cold and 0.6 A (finding P4).
 
 Layout
 ------
 
-The detector is drawn by ``layout/detector.py`` from the SG13_dev PCells and the sizes in
-``build/sizing/sizes.json``. At the sizes of this commit it is 70.5 um by 39.3 um, 2768 um2, and
-its extracted netlist holds 65 devices, one for each finger and resistor segment and the
-shorted dummies.
+Both cells are drawn from the SG13_dev PCells and the sizes in ``build/sizing/sizes.json``, by
+``layout/detector.py`` and ``layout/bias.py``. At the sizes of this commit the detector is
+75.2 um by 53.9 um, 4054 um2, with 66 devices in its extracted netlist, and the bias cell is
+43.1 um by 74.5 um, 3207 um2, with 55. Each extracted netlist holds one device for each finger
+and resistor segment, and the shorted dummies.
+
+Detector
+~~~~~~~~
+
 
 - M10 to M13 sit in the subcell ``detector_input`` inside a closed ptap guard ring 1.2 um wide
   on VSS, because Lx drives their diffusions below the substrate and injects carriers that
   v_detec must not collect.
 - The PMOS mirror is common-centroid with a dummy at each end. The long units stand in a
-  column in the order dummy, M5, M9, M7, M9, M5, dummy, and the cascodes in a row in the order
-  dummy, M6, M8, M8, M6, dummy. The dummies have gate, source and drain on VDD.
+  column in the order dummy, M5, M5, M5, M9, M7, M5, M5, dummy, and the cascodes in a row in
+  the order dummy, M6, M6, M6, M8, M6, M6, dummy. With three odd unit counts the column cannot
+  be symmetric for all of them, so M9 sits at its centre and M5's centre lies a fifth of a
+  pitch away. The dummies have gate, source and drain on VDD.
+- The one-shot's stages stand in a row, the three switch drivers at its left end next to the
+  risers from the switch. The drivers' PMOS sources take V_SW and shield_driver's NMOS source
+  V_OFF from tracks that run to the cell's right edge.
 - C_detec covers most of the cell. Its bottom plate on Metal5 is VDD, which shields the
   circuit below from the top plate on TopMetal1.
 - C_B stands in a column at the left of the cell, its Metal5 bottom plate on VSS and its top
@@ -507,6 +868,23 @@ shorted dummies.
 Extraction cannot see the ring, so ``rules/guard_ring.py`` checks it on the GDS. It fails
 unless a ring of p+ diffusion outside NWell, at least 1 um wide, encloses every active shape of
 ``detector_input`` and connects through contacts and metal to a VSS label.
+
+Bias cell
+~~~~~~~~~
+
+- Three columns stand side by side: the NMOS output mirror with its ptap bus, the PMOS mirror
+  with its ntap bus and the rail's diodes and the core resistor above it, and the core pair with
+  the start-up row below it.
+- Each mirror is common-centroid from the same ordering helper, with a shorted dummy at each
+  end. The NMOS output mirror has one odd count, detector_sink's single unit, which sits at its
+  centre, and the core pair has core_n's single unit at the centre of core_n_wide's eight.
+- The core resistor's six rppd segments stand in a row with a dummy segment at each end, both
+  ends of each dummy on VSS.
+- C_SW and startup_cap lie over the devices on Metal5 and TopMetal1. C_SW's bottom plate on VSS
+  covers the mirrors.
+- Where two substrate ties abut, one is drawn 0.05 um short on that side and filled back out in
+  diffusion and implant, so their contact arrays keep the 0.18 um spacing whatever the column
+  heights.
 
 Rules for parts not built yet
 -----------------------------

@@ -2,8 +2,9 @@ Design review table
 ===================
 
 This table keeps every finding of the architecture's review ("Design review of the
-architecture") and of the second review of the plan, with the test or run that covers it. A
-finding whose covering test belongs to a later part is marked open, with the part named.
+architecture"), of the second review of the plan, of the first extracted detector and of the
+review of the changed plan, with the test or run that covers it. A finding whose covering test
+belongs to a later part is marked open, with the part named.
 
 Findings of the architecture's review
 -------------------------------------
@@ -83,7 +84,8 @@ Findings of the architecture's review
      - Starting from v_pd at VDD took 23 us to 51 us with the dead time near 0 ns.
      - critical
      - A power-on preset to a replica level for a delay of about 30 ns.
-     - open, bias and loop: the loop bench at every corner and the cycle model in compare
+     - open, filter and loop: the preset comes with the filter, then the loop bench at every
+       corner and the cycle model in compare
    * - B3
      - An idle PSP103 device costs nearly as much as a switching one, so the CI budget was too
        low.
@@ -120,15 +122,17 @@ Cases of the second review of the plan
        the window never opens and M9 charges C_detec to the rail before the first pulse.
      - critical
      - The preset holds until PWM falling edges arrive and is armed again when PWM stops. The
-       loop bench adds a start whose PWM begins 100 us after the ramp.
-     - open, bias and loop. A detector run with PWM held low (below) shows the rise.
+       held start is the late_start bench (F3).
+     - open, filter and loop: the preset bench and the late_start bench. A run of the bias and
+       detector with PWM held low (below) shows the rise.
    * - R2
      - At a load step from 0.6 A to 0.1 A the real L-C current turns negative, Lx stays high at
        the falling edges, and M9 winds v_detec up. The bench's triangular source never reverses.
      - major
      - load_step drives the inductor current of the real L-C response, and v_detec is clamped
        at a replica level that keeps the dead time below 20 ns.
-     - open, bias and loop. An averaged L-C run (below) shows the reversal.
+     - open, filter and loop: the clamp comes with the preset, then the load_step rows. An
+       averaged L-C run (below) shows the reversal.
    * - R3
      - The line_step rows are judged at one load, although the regulated dead time depends on
        load.
@@ -143,6 +147,78 @@ Cases of the second review of the plan
      - C_detec returns to VDD, like the filter capacitors.
      - the detector bench, row detector_supply_follow, at the three locked corners
 
+Findings after the first block
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - The window drove the gates of M11 and M12 from VDD. During the undershoot their gate-source
+       voltage reached VDD plus the clamp depth, 4.56 V at ff_cold and 0.6 A on the first
+       extracted detector, above the 3.63 V top of the supply range.
+     - major
+     - The switch rail V_SW from the bias cell drives M11 and M12.
+     - the detector bench on the extracted bias and detector, row detector_switch_stress (the
+       largest gate-source and gate-drain voltage of M11, M12 and M13) at every locked corner
+   * - M1
+     - 12 mismatch samples of the first extracted detector at tt gave sigma(I_M9) / I_M9 of 13 %,
+       with a 0.75 um wide M4.
+     - major
+     - The chain from the reference to M9 is sized for matching. The bias cell sinks the
+       mirror's input at five times I_M9 from long units, and M5 is five units of M9's size.
+     - the mismatch bench on the extracted cells, row detector_mirror_matching (40 samples,
+       sigma over mean at most 5 %), and the row bias.mismatch_pct of ``azuvane compare
+       --schematic`` against the sizer's prediction
+   * - F1
+     - V_SW set from the detector bench's own clamp allows 2.67 V, but the load step peaks near
+       0.9 A, where a 1000-finger Q2 clamps at -1.48 V at ss and 125 C, and reversed current
+       lifts Lx a volt above the supply with the window closed.
+     - major
+     - V_SW from the deepest Lx of the load step with the 50 mOhm bond, near 2.1 V. M11 rests at
+       V_OFF, at least 1.0 V, while M12's gate swings from 0 V to V_SW.
+     - the sizer's stress prediction at every locked corner, the detector bench's cases of the
+       0.9 A clamp and of Lx a volt above VDD in row detector_switch_stress, and row
+       bias_off_level. Open, loop and load_step: their stress rows (``azuvane:bench:stress``)
+   * - F2
+     - One replica was asked for a 30 ns preset and for a wind-up clamp below 20 ns.
+     - major
+     - One level for both, above the longest regulated dead time and below 20 ns less the chain
+       offsets, with the clamp's current counted in the balance.
+     - open, filter: the preset bench, the load_step rows and the start-up prediction
+   * - F3
+     - A second start with PWM held for 100 us inside the loop bench makes startup_us at least
+       102 us.
+     - major
+     - The held start is its own bench, late_start, timed from 1 us before its first PWM edge.
+     - open, loop: the late_start bench and its rows
+   * - F4
+     - The CI plan came to about 94 minutes on 2 cores.
+     - major
+     - late_start at one load per corner, faults on the loop's first start only, the budget
+       redone and measured on each bench's first run.
+     - ``.ci/run`` prints the time of each stage. Open, loop: the measured loop benches
+   * - F5
+     - A 10 % line step up from 3.63 V or down from 2.97 V leaves the supply range.
+     - minor
+     - The step goes 0.33 V toward the inside of the range and back.
+     - open, loop: the line_step rows
+   * - G1
+     - The detector bench modelled Q2 as 1000 single-finger devices, which clamp up to 0.38 V
+       shallower than 1000 fingers that share drains.
+     - major
+     - Every bench that stands in for Q2 uses the power stage's finger geometry, and the sizer's
+       clamp comes from a table of that geometry.
+     - the detector bench's Q2 of 1000 fingers of 10 um, the 1000-finger column of the junction
+       table, and ``tests/test_bias.py`` (the deepest Lx against an ngspice operating point at
+       the three corners). Open, gate drive: its bench
+
 Findings of the project
 -----------------------
 
@@ -155,14 +231,6 @@ Findings of the project
      - severity
      - fix
      - covered by
-   * - P1
-     - The window drives the gates of M11 and M12 from VDD. During the undershoot their source
-       sits at the clamp voltage, so their gate-source voltage reaches VDD plus the clamp depth,
-       4.56 V at ff_cold and 0.6 A, above the 3.63 V top of the supply range.
-     - major
-     - A reduced gate rail for the switch, planned with the bias block.
-     - the detector bench, row detector_switch_stress, which misses at every locked corner and
-       stays on the pending list
    * - P2
      - The Lx fall of about 4 V reached V_B through M10's gate capacitance, and R_B kept the
        replica's capacitance off V_B. On the schematic at tt V_B fell from 0.37 V to 0.07 V
@@ -176,18 +244,27 @@ Findings of the project
        the body, and M13 conducts backwards with its gate at 0 V. The switch then carries
        several times M10's current, and S sits about 0.1 V above Lx.
      - minor
-     - The sizer solves both nodes with the channel and junction currents from the tables.
-       Sizing the switch for its drop comes with the bias block.
-     - ``tests/test_sizing.py`` (M10's current and S at Lx = -0.9 V), and the balance rows of
-       ``azuvane compare --schematic``
+     - The sizer solves both nodes with the channel and junction currents from the tables, and
+       holds the drop across M11 and M12 at M10's clamp current below 10 % of the clamp depth.
+     - ``tests/test_sizing.py`` (M10's current and S at Lx = -0.9 V), ``tests/test_bias.py``
+       (the series drop), and the balance rows of ``azuvane compare --schematic``
+   * - P4
+     - With the Q2 of G1 and the switch rail, the balance on the schematic spread from 1.87 ns at
+       ff_cold and 0.6 A to 14.95 ns at ss_hot and 0.1 A, wider than the 2 ns to 15 ns of the
+       detector_balance row. The deeper clamp at 0.6 A shortens the balance there.
+     - major
+     - M11 and M12 narrowed from 2 um to 0.5 um, so that their drop at the clamp current
+       degenerates M10 where its current is largest. The drop stays below 10 % of the clamp
+       depth at every locked corner, and the sizer's spread fell from 7.0 to 5.8.
+     - the detector bench, row detector_balance, at every locked corner and both loads
 
 Runs behind the second review
 -----------------------------
 
 We ran the shortest simulation that shows each case. ``make review`` runs the first two.
 
-- R1. The detector's schematic at tt with PWM held low and Lx at VDD: v_detec rose from 2.3 V to
-  3.2 V in 36 us and sat at the rail from 50 us on (``benches/review/idle_pwm.sp``).
+- R1. The bias and detector schematics at tt with PWM held low and Lx at VDD: v_detec rose from
+  2.3 V to 3.2 V in 36 us and sat at the rail from 50 us on (``benches/review/idle_pwm.sp``).
 - R2. An averaged model of the power stage at a fixed duty of 1.8 V / 3.3 V, with 0.35 Ohm,
   10 uH and 10 uF, took the mean inductor current down to -0.105 A after a step from 0.6 A to
   0.1 A. With the 82 mA ripple, the peak current stayed negative from 22 us to 38 us after the

@@ -7,12 +7,14 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from geometry import Sheet, active, bridge, channel, cover, guard_ring, largest, pcell, point, row, stub, tie, um  # noqa: E402
+from geometry import (  # noqa: E402
+    Sheet, active, bridge, centroid, channel, cover, guard_ring, largest, pcell, point, row, stub, tie, um,
+)
 
-from azuvane.sizing.sizes import DETECTOR, read  # noqa: E402
+from azuvane.sizing.sizes import read  # noqa: E402
 
 # klayout -rd sizes=... -rd out=... defines both names.
-SIZES = read(sizes, DETECTOR)  # noqa: F821
+SIZES = read(sizes, "detector")  # noqa: F821
 OUT = Path(out)  # noqa: F821
 
 GAP = 0.5
@@ -30,7 +32,11 @@ TAP_CLEAR = 1.1
 
 LONG_DRAIN = {"m5": "mid_in", "m9": "mid_out", "m7": "vb"}
 CASCODE_SOURCE = {"m6": "mid_in", "m8": "mid_out"}
+# The drivers stand at the left end, next to the risers from the switch.
 ONE_SHOT = [
+    ("shield_driver_p", "shield_driver_n"),
+    ("window_driver_p", "window_driver_n"),
+    ("hold_driver_p", "hold_driver_n"),
     ("window_inverter_p", "window_inverter_n"),
     ("nor_p_expired", "nor_n_expired"),
     ("nor_p_pwm", "nor_n_pwm"),
@@ -40,20 +46,28 @@ ONE_SHOT = [
 ]
 # Nets on the left strip, the gate and the right strip of each one-finger device.
 TERMINALS = {
-    "window_inverter_p": ("VDD", "window", "window_b"),
-    "window_inverter_n": ("VSS", "window", "window_b"),
-    "nor_p_expired": ("window", "expired", "nor_mid"),
-    "nor_n_expired": ("window", "expired", "VSS"),
+    "shield_driver_p": ("VSW", "closed", "shield"),
+    "shield_driver_n": ("VOFF", "closed", "shield"),
+    "window_driver_p": ("VSW", "closed", "window"),
+    "window_driver_n": ("VSS", "closed", "window"),
+    "hold_driver_p": ("VSW", "open", "window_b"),
+    "hold_driver_n": ("VSS", "open", "window_b"),
+    "window_inverter_p": ("VDD", "open", "closed"),
+    "window_inverter_n": ("VSS", "open", "closed"),
+    "nor_p_expired": ("open", "expired", "nor_mid"),
+    "nor_n_expired": ("open", "expired", "VSS"),
     "nor_p_pwm": ("nor_mid", "PWM", "VDD"),
-    "nor_n_pwm": ("VSS", "PWM", "window"),
+    "nor_n_pwm": ("VSS", "PWM", "open"),
     "expiry_p": ("VDD", "delay", "expired"),
     "expiry_n": ("VSS", "delay", "expired"),
     "delay_p": ("VDD", "pwm_b", "delay"),
-    "delay_n": ("delay_tail", "pwm_b", "delay"),
+    "delay_n": ("IWIN", "pwm_b", "delay"),
     "pwm_inverter_p": ("VDD", "PWM", "pwm_b"),
     "pwm_inverter_n": ("VSS", "PWM", "pwm_b"),
 }
-LOCAL_NETS = {"VDD", "VSS", "nor_mid", "delay_tail"}
+LOCAL_NETS = {"VDD", "VSS", "nor_mid", "IWIN"}
+# Each switch gate's exit runs this many pitches above the gate bars.
+SWITCH_GATES = [("m12", "window", 2), ("m11", "shield", 1), ("m13", "window_b", 0)]
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -84,19 +98,6 @@ def transistor(name, single=True):
 def capacitor(name):
     _, width, length, _ = size(name)
     return pcell(layout, "cmim", w=um(width), l=um(length))
-
-
-def centroid(groups):
-    """Unit names in a symmetric order, pairs outwards and odd units in the middle."""
-    counts = {name: units(name) for name in groups}
-    half = []
-    while any(count >= 2 for count in counts.values()):
-        for name in groups:
-            if counts[name] >= 2:
-                half.append(name)
-                counts[name] -= 2
-    middle = [name for name in groups for _ in range(counts[name])]
-    return half + middle + half[::-1]
 
 
 def outer_strips(device):
@@ -153,9 +154,7 @@ row_top = ring_bottom + RING + CLEAR + max(active(cell).height() for cell in inp
 m10, m12, m11, m13 = inputs = row(input_sheet, input_cells, ring_left + RING + CLEAR, row_top, GAP, align="top")
 
 vb_bar = m10.gate_bar()
-window_bars = [m12.gate_bar(), m11.gate_bar()]
-input_sheet.box("Metal1", window_bars[0].left, window_bars[0].bottom, window_bars[1].right, window_bars[1].top)
-window_b_bar = m13.gate_bar()
+switch_bars = {"m12": m12.gate_bar(), "m11": m11.gate_bar(), "m13": m13.gate_bar()}
 
 # m10 VDETEC|s, m12 s|switch_mid, m11 switch_mid|LX, m13 s|VSS
 m10_vdetec, m10_s = outer_strips(m10)
@@ -179,13 +178,13 @@ for x in (outline.left + 0.6, outline.right - 0.6):
 
 # CASCODE ROW
 
-cascode_order = ["dummy"] + centroid(["m6", "m8"]) + ["dummy"]
+cascode_order = ["dummy"] + centroid({name: units(name) for name in ("m6", "m8")}) + ["dummy"]
 cascode_cells = [transistor("m6" if name == "dummy" else name) for name in cascode_order]
 track_bottom = outline.top + 0.4
 cascode = row(top, cascode_cells, outline.left, track_bottom + 2 * PITCH + 0.75, GAP)
 cascode_top = max(device.channel.top for device in cascode)
 
-long_order = ["dummy"] + centroid(["m5", "m9", "m7"]) + ["dummy"]
+long_order = ["dummy"] + centroid({name: units(name) for name in ("m5", "m9", "m7")}) + ["dummy"]
 long_cells = [transistor("m5" if name == "dummy" else name) for name in long_order]
 column_width = max(active(cell).width() for cell in long_cells)
 column_left = (cascode[0].channel.left + cascode[-1].channel.right - column_width) / 2
@@ -250,11 +249,11 @@ for net in ("mid_in", "mid_out"):
     top.wire("Metal2", drain_x[net], mirror_tracks[net], drain_x[net], reach[net])
 
 real_bars = [bar for name, bar in zip(long_order, column_bars) if name != "dummy"]
-pgate_x = real_bars[0].center().x
+idet_x = real_bars[0].center().x
 for bar in real_bars:
-    top.via(pgate_x, bar.center().y, along="x")
-top.via(pgate_x, gate_line.center().y, along="x")
-top.wire("Metal2", pgate_x, gate_line.center().y, pgate_x, real_bars[-1].center().y)
+    top.via(idet_x, bar.center().y, along="x")
+top.via(idet_x, gate_line.center().y, along="x")
+top.wire("Metal2", idet_x, gate_line.center().y, idet_x, real_bars[-1].center().y)
 column_top = max(device.channel.top for device in column)
 
 # GATE BIAS ROUTES
@@ -279,42 +278,22 @@ stub(top, m10_vdetec, vdetec_y)
 top.via(m10_vdetec.center().x, vdetec_y)
 top.wire("Metal2", m10_vdetec.center().x, vdetec_y, m10_vdetec.center().x, mirror_tracks["VDETEC"])
 
-# NMOS MIRROR AND DELAY SOURCE
+# SWITCH GATE EXITS
 
-# window and window_b climb on Metal3 between the mirror's tracks and this group.
-window_x = mid_in_x + 0.9
-window_b_x = window_x + PITCH
-ibias_cells = [transistor("m4"), transistor("m3", single=False), transistor("delay_source", single=False)]
-ibias_top = spine_top + CLEAR + max(active(cell).height() for cell in ibias_cells)
-m4, m3, delay_source = row(top, ibias_cells, max(outline.right + CLEAR, window_b_x + 0.9), ibias_top, GAP, align="top")
-ibias_bars = [device.gate_bar() for device in (m4, m3, delay_source)]
-ibias_line = top.box("Metal1", ibias_bars[0].left, ibias_bars[0].bottom, ibias_bars[-1].right, ibias_bars[-1].top)
-for device in (m3, delay_source):
-    for source in device.sources:
-        stub(top, source, spine_bottom + TAP / 2)
-for drain in m3.drains:
-    stub(top, drain, ibias_line.center().y)
-
-# m4 pgate|VSS; pgate rises on Metal4 to the right end of the cascode gate line.
-m4_pgate, m4_vss = outer_strips(m4)
-stub(top, m4_vss, spine_bottom + TAP / 2)
-riser_x = m4_pgate.center().x
-landing_x = gate_line.right - 0.2
-if abs(landing_x - m10_gate_x) < 1.0:
-    raise RuntimeError("the pgate landing falls on the vb riser")
-top.via(riser_x, m4_pgate.center().y, "Metal1", "Metal4")
-top.via(landing_x, gate_line.center().y, "Metal1", "Metal4", along="x")
-top.path("Metal4", [(riser_x, m4_pgate.center().y), (riser_x, gate_line.center().y), (landing_x, gate_line.center().y)])
-
-tail_y = delay_source.channel.center().y
-for drain in delay_source.drains:
-    top.via(drain.center().x, tail_y)
-top.wire("Metal2", delay_source.drains[0].center().x, tail_y, delay_source.drains[-1].center().x, tail_y)
+# shield, window and window_b leave the gate bars on Metal2 and climb on Metal3 between the
+# mirror's tracks and the one-shot.
+riser_x = {net: mid_in_x + 0.9 + index * PITCH for index, net in enumerate(("shield", "window", "window_b"))}
+exit_y = switch_bars["m13"].center().y
+exits = {}
+for name, net, level in SWITCH_GATES:
+    x = switch_bars[name].center().x
+    exits[net] = exit_y + level * PITCH
+    top.via(x, exit_y, along="x")
+    top.path("Metal2", [(x, exit_y), (x, exits[net]), (riser_x[net], exits[net])])
 
 # ONE-SHOT
 
-oneshot_left = max(window_b_x + 0.9, cascode[-1].channel.right + 0.62 + CLEAR + 1.5)
-tie_bottom = ibias_line.top + 0.85
+oneshot_left = max(max(riser_x.values()) + 0.9, cascode[-1].channel.right + 0.62 + CLEAR + 1.5)
 stage_x = []
 x = oneshot_left
 for p_name, n_name in ONE_SHOT:
@@ -328,19 +307,22 @@ delay_stage_x = stage_x[[p_name for p_name, _ in ONE_SHOT].index("delay_p")]
 delay_left = max(cdetec_left + cdetec_cell.dbbox().right + CAP_SPACE, delay_stage_x) - delay_cell.dbbox().left
 delay_drop_x = delay_left + delay_cell.dbbox().center().x
 
-n_row = {n_name: row(top, [transistor(n_name)], left, tie_bottom + TAP + CLEAR, GAP)[0]
+# The NMOS row takes VSS from the spine. Its tracks start above the switch exits, which
+# run on Metal2 too.
+spine_y = spine_bottom + TAP / 2
+n_row = {n_name: row(top, [transistor(n_name)], left, spine_top + CLEAR, GAP)[0]
          for (_, n_name), left in zip(ONE_SHOT, stage_x)}
 track_nets = {net for nets in TERMINALS.values() for net in nets} - LOCAL_NETS
-oneshot_track_bottom = max(device.channel.top for device in n_row.values()) + 1.0
+oneshot_track_bottom = max(max(device.channel.top for device in n_row.values()) + 1.0, max(exits.values()) + PITCH)
 p_bottom = oneshot_track_bottom + (len(track_nets) - 1) * PITCH + 1.0
 p_row = {p_name: row(top, [transistor(p_name)], left, p_bottom, GAP)[0] for (p_name, _), left in zip(ONE_SHOT, stage_x)}
 
-width = max(max(oneshot_right, m10r.channel.right, delay_source.channel.right) + 1.2,
-            delay_left + delay_cell.dbbox().right + 0.3)
+width = max(max(oneshot_right, m10r.channel.right) + 1.2, delay_left + delay_cell.dbbox().right + 0.3)
 strap_x = width - 0.4
 
-pins = [("window", point(window_x), "end"), ("window_b", point(window_b_x), "end"),
-        ("PWM", point(width), "end"), ("delay", point(delay_drop_x), "end")]
+pins = [(net, point(x), "end") for net, x in riser_x.items()]
+pins += [(net, point(width), "end") for net in ("PWM", "VSW", "VOFF")]
+pins.append(("delay", point(delay_drop_x), "end"))
 for name, device in list(p_row.items()) + list(n_row.items()):
     side = "above" if name in p_row else "below"
     left_net, gate_net, right_net = TERMINALS[name]
@@ -351,31 +333,19 @@ for name, device in list(p_row.items()) + list(n_row.items()):
 oneshot_tracks = channel(top, pins, oneshot_track_bottom)
 
 bridge(top, outer_strips(p_row["nor_p_expired"])[1], outer_strips(p_row["nor_p_pwm"])[0])
-tie_metal = tie(top, "ptap1", min(oneshot_left, m3.channel.left) - 0.5, tie_bottom, strap_x + 0.3, tie_bottom + TAP)
 p_top = max(device.channel.top for device in p_row.values())
-p_vdd = top.box("Metal1", oneshot_left - 0.3, p_top + 0.5, strap_x + 0.3, p_top + 0.85)
+# An ntap over the PMOS row keeps it within the latch-up distance of VDD, far below the rail.
+p_vdd = tie(top, "ntap1", oneshot_left - 0.3, p_top + TAP_CLEAR, strap_x + 0.3, p_top + TAP_CLEAR + TAP)
 for name, device in list(p_row.items()) + list(n_row.items()):
-    rail = p_vdd if name in p_row else tie_metal
+    rail_y = p_vdd.center().y if name in p_row else spine_y
     for net, strip in zip((TERMINALS[name][0], TERMINALS[name][2]), outer_strips(device)):
         if net in ("VDD", "VSS"):
-            stub(top, strip, rail.center().y)
+            stub(top, strip, rail_y)
 
-# delay_tail
-tail = outer_strips(n_row["delay_n"])[0]
-top.via(tail.center().x, tail.center().y)
-top.path("Metal2", [(tail.center().x, tail.center().y), (tail.center().x, tail_y), (delay_source.drains[-1].center().x, tail_y)])
-
-# window and window_b
-exit_y = window_b_bar.center().y
-window_bar = window_bars[1]
-top.via(window_bar.center().x, exit_y, along="x")
-top.path("Metal2", [(window_bar.center().x, exit_y), (window_bar.center().x, exit_y + PITCH), (window_x, exit_y + PITCH)])
-top.via(window_b_bar.center().x, exit_y, along="x")
-top.wire("Metal2", window_b_bar.center().x, exit_y, window_b_x, exit_y)
-for net, x, y in (("window", window_x, exit_y + PITCH), ("window_b", window_b_x, exit_y)):
-    top.via(x, y, "Metal2", "Metal3")
+for net, x in riser_x.items():
+    top.via(x, exits[net], "Metal2", "Metal3")
     top.via(x, oneshot_tracks[net], "Metal2", "Metal3")
-    top.wire("Metal3", x, y, x, oneshot_tracks[net])
+    top.wire("Metal3", x, exits[net], x, oneshot_tracks[net])
 
 # LX
 
@@ -383,10 +353,18 @@ top.via(m11_lx.center().x, m11_lx.center().y)
 lx_bottom = replica_bar.bottom
 top.wire("Metal2", m11_lx.center().x, m11_lx.center().y, m11_lx.center().x, lx_bottom)
 
+# IWIN
+
+# delay_n's source drops on Metal2 to the bottom edge, as LX does.
+iwin = outer_strips(n_row["delay_n"])[0]
+iwin_x = iwin.center().x
+top.via(iwin_x, iwin.center().y)
+top.wire("Metal2", iwin_x, iwin.center().y, iwin_x, lx_bottom)
+
 # WELLS, IMPLANTS AND RAILS
 
 # One ThickGateOx and one pSD box per group merge the PCells' own, whatever their spacing.
-for group in ([m10r], inputs, [m4, m3, delay_source], list(n_row.values()), list(p_row.values()), cascode, column):
+for group in ([m10r], inputs, list(n_row.values()), list(p_row.values()), cascode, column):
     cover(top, "ThickGateOx", group)
 for group in (cascode, column, list(p_row.values())):
     cover(top, "pSD", group)
@@ -396,13 +374,13 @@ rail_metal = tie(top, "ntap1", cell_left, rail_bottom, width, rail_bottom + TAP)
 spine_metal = tie(top, "ptap1", cell_left, spine_bottom, width, spine_top)
 top.wire("Metal1", bus_x, vdd_line.center().y, bus_x, rail_metal.center().y, 0.4)
 top.wire("Metal1", strap_x, p_vdd.center().y, strap_x, rail_metal.center().y, 0.4)
-top.wire("Metal1", strap_x, spine_metal.center().y, strap_x, tie_metal.center().y, 0.4)
 
 mirror_well = cover(top, "NWell", cascode + column)
 oneshot_well = cover(top, "NWell", list(p_row.values()))
 top.box("NWell", mirror_well.left, mirror_well.bottom, mirror_well.right, rail_bottom + TAP)
 top.box("NWell", oneshot_well.left, oneshot_well.bottom, oneshot_well.right, rail_bottom + TAP)
-top.box("NWell", mirror_well.right - 0.1, oneshot_well.bottom, oneshot_well.left + 0.1, rail_bottom + TAP)
+top.box("NWell", mirror_well.right - 0.1, max(mirror_well.bottom, oneshot_well.bottom), oneshot_well.left + 0.1,
+        rail_bottom + TAP)
 
 # C_DETEC
 
@@ -416,7 +394,7 @@ tab_y = min(max(pad.center().y, cdetec_top_plate.bottom + 0.82), cdetec_top_plat
 top.box("TopMetal1", pad.left, min(pad.bottom, tab_y - 0.82), pad.right, max(pad.top, tab_y + 0.82))
 vdetec_tab = top.box("TopMetal1", pad.left, tab_y - 0.82, cdetec_top_plate.left + 1.0, tab_y + 0.82)
 
-vdd_drop_x = min(max(pgate_x, cdetec_plate.left + 1.5), cdetec_plate.right - 1.5)
+vdd_drop_x = min(max(idet_x, cdetec_plate.left + 1.5), cdetec_plate.right - 1.5)
 top.place(pcell(layout, "via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns=3, vn_rows=3),
           vdd_drop_x, rail_metal.center().y)
 top.box("Metal5", vdd_drop_x - 1.0, cdetec_plate.top - 0.5, vdd_drop_x + 1.0, rail_metal.center().y + 0.6)
@@ -456,15 +434,19 @@ top.box("TopMetal1", pad.left, pad.bottom, pad.right, delay_cap.boxes("TopMetal1
 vss_x, vss_y = delay_plate.right - 0.5, delay_plate.bottom - 0.7
 top.box("Metal5", delay_plate.right - 1.0, vss_y - 0.5, delay_plate.right, delay_plate.bottom + 0.3)
 top.via(vss_x, vss_y, "Metal4", "Metal5")
-top.via(vss_x, tie_metal.center().y, "Metal1", "Metal4", along="x")
-top.wire("Metal4", vss_x, tie_metal.center().y, vss_x, vss_y)
+if abs(vss_x - iwin_x) < 1.0:
+    raise RuntimeError("the delay_cap VSS drop falls on the IWIN route")
+top.via(vss_x, spine_y, "Metal1", "Metal4", along="x")
+top.wire("Metal4", vss_x, spine_y, vss_x, vss_y)
 
 # PORT LABELS
 
 top.label("Metal1", "VDD", rail_metal.left + 1.0, rail_metal.center().y)
 top.label("Metal1", "VSS", spine_metal.left + 1.0, spine_metal.center().y)
-top.label("Metal1", "IBIAS", ibias_line.right - 0.3, ibias_line.center().y)
-top.label("Metal2", "PWM", width - 0.2, oneshot_tracks["PWM"])
+top.label("Metal2", "IDET", idet_x, gate_line.center().y)
+top.label("Metal2", "IWIN", iwin_x, lx_bottom + 0.2)
+for net in ("VSW", "VOFF", "PWM"):
+    top.label("Metal2", net, width - 0.2, oneshot_tracks[net])
 top.label("Metal2", "LX", m11_lx.center().x, lx_bottom + 0.2)
 top.label("TopMetal1", "VDETEC", vdetec_tab.center().x, vdetec_tab.center().y)
 

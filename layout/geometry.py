@@ -89,8 +89,9 @@ class Sheet:
         index = self.layout.layer(number, 25)
         self.cell.shapes(index).insert(pya.DText(text, x - self.origin.x, y - self.origin.y))
 
-    def place(self, cell, x, y):
-        at = pya.DTrans(pya.DVector(x, y) - self.origin)
+    def place(self, cell, x, y, quarters=0):
+        """Places a cell turned anticlockwise by quarters of a turn."""
+        at = pya.DTrans(quarters, False, pya.DVector(x, y) - self.origin)
         return Device(self, self.cell.insert(pya.DCellInstArray(cell.cell_index(), at)))
 
     def insert(self, sheet):
@@ -148,6 +149,10 @@ class Device:
     def bbox(self):
         return self.to_sheet(self.instance.cell.dbbox())
 
+    @property
+    def turned(self):
+        return self.instance.dcplx_trans.angle != 0
+
     # MOS
 
     def local_channel(self):
@@ -191,6 +196,20 @@ class Device:
         bar = pya.DBox(gates[0].center().x - 0.13, bottom, gates[-1].center().x + 0.13, top)
         return self.sheet.rect("Metal1", self.to_sheet(bar))
 
+    def strap(self, bar, strips):
+        """Joins a gate bar to some of the device's strips on Metal1 beside the channel."""
+        if self.turned:
+            self.sheet.box("Metal1", bar.left, min([bar.bottom] + [strip.bottom for strip in strips]),
+                           bar.right, max([bar.top] + [strip.top for strip in strips]))
+            for strip in strips:
+                self.sheet.box("Metal1", min(bar.left, strip.left), strip.bottom,
+                               max(bar.right, strip.left + 0.16), strip.top)
+            return
+        self.sheet.box("Metal1", min([bar.left] + [strip.left for strip in strips]), bar.bottom,
+                       max([bar.right] + [strip.right for strip in strips]), bar.top)
+        for strip in strips:
+            stub(self.sheet, strip, bar.top)
+
 
 def row(sheet, cells, x, y, gap, align="bottom"):
     """Places PCells left to right, gap apart; y is the bottom or top edge of their channels."""
@@ -204,6 +223,37 @@ def row(sheet, cells, x, y, gap, align="bottom"):
     return placed
 
 
+def turned(cell):
+    """A PCell whose channel is taller than wide lies on its side in a stack."""
+    channel = active(cell)
+    return channel.height() > channel.width()
+
+
+def stack(sheet, cells, x, y, gap):
+    """Places PCells bottom to top, gap apart, with their channels' left edges at x.
+
+    A channel taller than wide is turned a quarter to the left: its source strip then runs
+    along the bottom, its drain along the top and its gate bar ("top") stands on the left.
+    """
+    placed = []
+    for cell in cells:
+        quarters = 1 if turned(cell) else 0
+        channel = pya.DTrans(quarters, False, 0, 0) * active(cell)
+        device = sheet.place(cell, x - channel.left, y - channel.bottom, quarters)
+        placed.append(device)
+        y = device.channel.top + gap
+    return placed
+
+
+def reach(sheet, strip, x, height=0.30):
+    """Extends a source or drain strip sideways on Metal1 to x, level with its middle."""
+    height = min(height, strip.height())
+    middle = strip.center().y
+    if x < strip.left:
+        return sheet.box("Metal1", x, middle - height / 2, strip.left + 0.16, middle + height / 2)
+    return sheet.box("Metal1", strip.right - 0.16, middle - height / 2, x, middle + height / 2)
+
+
 def cover(sheet, name, devices, margin=0.0):
     """One box over the devices' own shapes on a layer, so that they merge."""
     outline = pya.DBox()
@@ -211,6 +261,19 @@ def cover(sheet, name, devices, margin=0.0):
         for item in device.boxes(name):
             outline += item
     return sheet.rect(name, outline.enlarged(margin, margin))
+
+
+def centroid(counts):
+    """Unit names in a symmetric order, pairs outwards and odd units in the middle."""
+    left = dict(counts)
+    half = []
+    while any(count >= 2 for count in left.values()):
+        for name in counts:
+            if left[name] >= 2:
+                half.append(name)
+                left[name] -= 2
+    middle = [name for name in counts for _ in range(left[name])]
+    return half + middle + half[::-1]
 
 
 def point(x, y=0.0):
@@ -237,6 +300,36 @@ def tie(sheet, kind, left, bottom, right, top):
     """A ptap1 or ntap1 filling the box; returns its Metal1."""
     cell = pcell(sheet.layout, kind, w=um(round(right - left, 3)), l=um(round(top - bottom, 3)))
     device = sheet.place(cell, left, bottom)
+    return max(device.boxes("Metal1"), key=lambda item: item.area())
+
+
+# Each tie PCell centres its own contact array, so two ties that abut can leave their facing
+# contacts as little as 0.14 um apart, under Cnt.b. An abutting tie keeps its contacts TIE_INSET
+# further in from the sides named and fills its Activ, pSD and NWell out to the full box.
+TIE_INSET = 0.05
+
+
+def stretch(box, sides, distance):
+    """Moves the named sides of a box outwards by distance."""
+    return pya.DBox(box.left - (distance if "left" in sides else 0.0),
+                    box.bottom - (distance if "bottom" in sides else 0.0),
+                    box.right + (distance if "right" in sides else 0.0),
+                    box.top + (distance if "top" in sides else 0.0))
+
+
+def fill_out(sheet, device, sides, distance, layers=("Activ", "pSD", "NWell")):
+    """Stretches a placed cell's shapes on some layers by distance on the named sides."""
+    for name in layers:
+        for item in device.boxes(name):
+            sheet.rect(name, stretch(item, sides, distance))
+
+
+def abutting_tie(sheet, kind, left, bottom, right, top, sides):
+    """A tie filling the box whose contacts stay clear of a tie abutting on the named sides."""
+    inner = stretch(pya.DBox(left, bottom, right, top), sides, -TIE_INSET)
+    cell = pcell(sheet.layout, kind, w=um(round(inner.width(), 3)), l=um(round(inner.height(), 3)))
+    device = sheet.place(cell, inner.left, inner.bottom)
+    fill_out(sheet, device, sides, TIE_INSET)
     return max(device.boxes("Metal1"), key=lambda item: item.area())
 
 

@@ -16,7 +16,15 @@ BENCH_LOG = """vclamp_v = -0.71
 balance_ns = 7.2
 m9_na = 48.5
 m10_off_pct = 2.1
+m11_vgs_deep_v = 3.4
 """
+BIAS_COMPARED = ("reference_na", "vsw_v", "m11_vgs_deep_v", "mismatch_pct")
+BIAS_PREDICTED = {"reference_na": 1000.0, "vsw_v": 2.2, "m11_vgs_deep_v": 3.5, "mismatch_pct": 4.0}
+BIAS_LOG = """reference_na = 1010
+vsw_v = 2.21
+"""
+# Three samples at 48, 50 and 52 nA give a sigma over mean of 4 %.
+SAMPLES = (48.0, 50.0, 52.0)
 
 
 class SizesError(Exception):
@@ -31,8 +39,11 @@ class TableError(Exception):
 def project(tmp_path, monkeypatch, capsys):
     state = types.SimpleNamespace(
         predicted=dict(PREDICTED),
+        bias_predicted=dict(BIAS_PREDICTED),
         fit=(1.0e-6, 1.05e-6),
         log=BENCH_LOG,
+        bias_log=BIAS_LOG,
+        samples=list(SAMPLES),
         specs_problem=None,
         sizes_problem=None,
         tables_problem=None,
@@ -45,33 +56,44 @@ def project(tmp_path, monkeypatch, capsys):
             raise ValueError(state.specs_problem)
         return types.SimpleNamespace(point={"iloads_a": [0.1, 0.6]}, detector={})
 
-    def read(path):
+    def read(path, cell):
         if state.sizes_problem:
             raise SizesError(state.sizes_problem)
-        return "sizes"
+        return f"{cell} sizes"
 
     def load_corner(folder, corner_name):
         if state.tables_problem:
             raise TableError(state.tables_problem)
         return f"tables {corner_name}"
 
-    def predict(sizes, tables, corner, specs, iload):
-        assert (sizes, tables, corner.name) == ("sizes", "tables tt", "tt")
-        return dict(state.predicted)
+    def predict_all(tables, corners, specs, sizes):
+        assert (sizes, tables["tt"], list(corners)) == (
+            {"bias": "bias sizes", "detector": "detector sizes"}, "tables tt", ["tt"])
+        detector = {f"tt@{load}A": state.predict(load) for load in (0.1, 0.6)}
+        return {"bias": {"tt": dict(state.bias_predicted)}, "detector": detector}, []
 
-    def fit_check(sizes, tables, corner, specs, iload):
+    def fit_check(sizes, tables, corner, specs, iload, feed):
+        assert feed == ("bias sizes", "feed")
         return state.fit
 
-    def run(bench, netlist, corner, folder, parameters=None, wanted=()):
-        assert tuple(wanted) == COMPARED
+    def run(bench, netlists, corner, folder, parameters=None, wanted=(), seed=None):
         state.runs.append((Path(folder), parameters))
-        return spice.figures(state.log)
+        if Path(bench).name == "detector.sp":
+            assert tuple(wanted) == COMPARED
+            return spice.figures(state.log)
+        if Path(bench).name == "bias.sp":
+            return spice.figures(state.bias_log)
+        return {"m9_na": state.samples[seed - 1]}
+
+    state.predict = lambda load: dict(state.predicted)
 
     stubs = {
         "azuvane.specs": {"load": load},
         "azuvane.sizing.sizes": {"read": read, "SizesError": SizesError},
         "azuvane.lookup": {"load_corner": load_corner, "TableError": TableError},
-        "azuvane.sizing.detector": {"predict": predict, "fit_check": fit_check, "COMPARED": COMPARED},
+        "azuvane.sizing.detector": {"fit_check": fit_check, "COMPARED": COMPARED},
+        "azuvane.sizing.bias": {"COMPARED": BIAS_COMPARED, "feed": lambda sizes, figures: (sizes, "feed")},
+        "azuvane.size": {"predict_all": predict_all},
     }
     for name, attributes in stubs.items():
         module = types.ModuleType(name)
@@ -82,21 +104,25 @@ def project(tmp_path, monkeypatch, capsys):
     # FILES
     netlist = tmp_path / "detector.spice"
     netlist.write_text("* stands in for the schematic netlist\n")
+    bias_netlist = tmp_path / "bias.spice"
+    bias_netlist.write_text("* stands in for the bias netlist\n")
     state.pending = tmp_path / "pending"
     argv = [
         "--schematic",
         "--netlist", str(netlist),
+        "--bias-netlist", str(bias_netlist),
+        "--samples", str(len(SAMPLES)),
         "--bench", str(ROOT / "benches" / "detector.sp"),
         "--limits", str(ROOT / "signoff" / "deadtime.limits.toml"),
         "--pending", str(state.pending),
         "--out", str(tmp_path / "compare"),
     ]
 
-    def azuvane_compare(pending=""):
+    def azuvane_compare(pending="", extra=()):
         state.pending.write_text(pending)
         parser = argparse.ArgumentParser()
         compare.add_arguments(parser)
-        code = compare.command(parser.parse_args(argv))
+        code = compare.command(parser.parse_args([*argv, *extra]))
         output = capsys.readouterr()
         return code, output.out, output.err
 
@@ -181,11 +207,13 @@ def test_all_rows_met_pass(project):
     assert code == 0
     assert "detector.balance_ns@0.1A" in out and "detector.fit_check@0.6A" in out
     assert "extracted: not run" in out
-    assert out.splitlines()[-1] == "compare: all 8 rows OK"
-    assert [(folder.name, parameters) for folder, parameters in project.runs] == [
+    assert out.splitlines()[-1] == "compare: all 12 rows OK"
+    assert [(folder.name, parameters) for folder, parameters in project.runs][:3] == [
         ("tt_0.1A", {"iload": 0.1}),
         ("tt_0.6A", {"iload": 0.6}),
+        ("tt_bias", None),
     ]
+    assert sorted(folder.name for folder, _ in project.runs[3:]) == ["seed_1", "seed_2", "seed_3"]
 
 
 def test_unlisted_miss_fails(project):
@@ -228,7 +256,7 @@ def test_crash_in_the_prediction_is_an_error(project, monkeypatch):
     def broken(*arguments):
         raise RuntimeError("no convergence")
 
-    monkeypatch.setattr(sys.modules["azuvane.sizing.detector"], "predict", broken)
+    monkeypatch.setattr(sys.modules["azuvane.size"], "predict_all", broken)
     code, out, err = project.compare()
     assert code == 2
     assert err.startswith("compare: error: RuntimeError: no convergence")
@@ -280,3 +308,42 @@ def test_bad_inputs_fail(project, problem):
     code, _, err = project.compare()
     assert code == 2
     assert err.startswith("compare: error:") and "no such file" in err
+
+
+# BIAS ROWS
+def test_bias_rows_printed(project):
+    code, out, _ = project.compare()
+    assert code == 0
+    rows = {line.split()[0]: line.split() for line in out.splitlines() if line.startswith("bias.")}
+    assert rows["bias.reference_na"] == ["bias.reference_na", "-", "1000", "1010", "-0.99", "OK"]
+    assert rows["bias.m11_vgs_deep_v"] == ["bias.m11_vgs_deep_v", "-", "3.5", "3.4", "+2.94", "OK"]
+    assert rows["bias.mismatch_pct"] == ["bias.mismatch_pct", "-", "4", "4", "+0.00", "OK"]
+
+
+def test_mismatch_row_just_past_the_limit(project):
+    project.bias_predicted["mismatch_pct"] = 4.0 * 1.151
+    code, out, _ = project.compare()
+    assert code == 1
+    assert "bias.mismatch_pct" in out and "MISS" in out
+
+
+def test_one_mismatch_sample_fails(project):
+    project.samples = [50.0]
+    code, _, err = project.compare(extra=("--samples", "1"))
+    assert code == 2
+    assert "give no sigma" in err
+
+
+def test_missing_bias_figure_fails(project):
+    project.bias_log = "reference_na = 1010\n"
+    code, out, err = project.compare()
+    assert code == 2
+    assert "printed no vsw_v" in err
+    assert out == ""
+
+
+def test_missing_deep_gate_figure_fails(project):
+    project.log = BENCH_LOG.replace("m11_vgs_deep_v = 3.4\n", "")
+    code, _, err = project.compare()
+    assert code == 2
+    assert "printed no m11_vgs_deep_v" in err

@@ -6,6 +6,7 @@ from azuvane.spice import corners, run
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "netlist" / "detector.spice"
+BIAS_NETLIST = ROOT / "build" / "netlist" / "bias.spice"
 BENCH = ROOT / "benches" / "detector.sp"
 I_M9_CHARGE_FC = 50.0
 C_DETEC_PF = 2.0
@@ -13,11 +14,11 @@ C_DETEC_PF = 2.0
 
 @pytest.fixture(scope="module")
 def tt_figures(tmp_path_factory):
-    assert NETLIST.is_file(), "make netlists first"
+    assert NETLIST.is_file() and BIAS_NETLIST.is_file(), "make netlists first"
     corner = corners(ROOT / "signoff" / "deadtime.limits.toml")["tt"]
     return run(
         BENCH,
-        NETLIST,
+        [BIAS_NETLIST, NETLIST],
         corner,
         tmp_path_factory.mktemp("detector"),
         {"iload": 0.1},
@@ -37,7 +38,7 @@ def test_off_state_matches_operating_point(tt_figures, tmp_path):
     corner = corners(ROOT / "signoff" / "deadtime.limits.toml")["tt"]
     direct = run(
         ROOT / "tests" / "cases" / "m10_off_op.sp",
-        NETLIST,
+        [BIAS_NETLIST, NETLIST],
         corner,
         tmp_path,
         wanted=["m10_ids_na", "source_mv"],

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from azuvane.netlist import NetlistError, bare_sizes, check_file, instances
+from azuvane.sizing.sizes import read
 
 ROOT = Path(__file__).resolve().parents[1]
 HDL21_PYTHON = ROOT / ".venv-hdl21" / "bin" / "python"
@@ -59,15 +60,18 @@ def test_missing_netlist_fails(tmp_path):
         check_file(tmp_path / "absent.spice")
 
 
-def test_generated_detector_has_prefixed_sizes(tmp_path):
-    out = tmp_path / "detector.spice"
+# One instance for each unit and each resistor segment
+@pytest.mark.parametrize("cell", ["detector", "bias"])
+def test_generated_cell_has_prefixed_sizes(tmp_path, cell):
+    out = tmp_path / f"{cell}.spice"
     subprocess.run(
-        [str(HDL21_PYTHON), "generators/detector.py", "--sizes", str(SIZES), "--out", str(out)],
+        [str(HDL21_PYTHON), f"generators/{cell}.py", "--sizes", str(SIZES), "--out", str(out)],
         cwd=ROOT,
         check=True,
     )
     assert check_file(out) == []
-    assert len(instances(out.read_text())) == 36
+    units = sum(size["units"] for size in read(SIZES, cell).values())
+    assert len(instances(out.read_text())) == units
 
 
 def test_generator_catches_bare_size(tmp_path):
@@ -86,8 +90,9 @@ BARE_SIZE_SCRIPT = """
 import sys
 sys.path.insert(0, "generators")
 import detector
-sizes = detector.read(sys.argv[1], detector.DETECTOR)
-detector.micro = lambda value: float(value)
+import devices
+sizes = devices.read(sys.argv[1], "detector")
+devices.micro = lambda value: float(value)
 module = detector.detector(sizes)
 import hdl21 as h
 with open(sys.argv[2], "w") as stream:

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from azuvane import size
-from azuvane.sizing.sizes import DETECTOR, SizesError, read
+from azuvane.sizing.sizes import BIAS, DETECTOR, SizesError, read
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "build" / "sizing" / "sizes.json"
@@ -23,71 +23,110 @@ def written(tmp_path, data):
 
 
 def test_built_sizes_read():
-    found = read(SIZES, DETECTOR)
+    found = read(SIZES, "detector")
     assert sorted(found) == sorted(DETECTOR)
     assert found["m10"]["kind"] == "nmos"
     assert found["cdetec"]["kind"] == "cmim"
+
+    found = read(SIZES, "bias")
+    assert sorted(found) == sorted(BIAS)
+    assert found["core_resistor"]["kind"] == "rppd"
+    assert found["rail_cap"]["kind"] == "cmim"
 
 
 # BROKEN SIZES
 
 def unknown_key(data):
-    data["m10"]["spacing_um"] = 1.0
+    data["detector"]["m10"]["spacing_um"] = 1.0
 
 
 def unknown_kind(data):
-    data["m10"]["kind"] = "npn"
+    data["detector"]["m10"]["kind"] = "npn"
 
 
 def zero_width(data):
-    data["m10"]["width_um"] = 0
+    data["detector"]["m10"]["width_um"] = 0
 
 
 def boolean_count(data):
-    data["m3"]["fingers"] = True
+    data["detector"]["m5"]["units"] = True
 
 
 def capacitor_fingers(data):
-    data["cdetec"]["fingers"] = 2
+    data["detector"]["cdetec"]["fingers"] = 2
 
 
 def missing_device(data):
-    del data["m13"]
+    del data["detector"]["m13"]
 
 
 def extra_device(data):
-    data["m14"] = dict(data["m13"])
+    data["detector"]["m14"] = dict(data["detector"]["m13"])
+
+
+def removed_device(data):
+    data["detector"]["m3"] = dict(data["detector"]["m5"])
+
+
+def bias_device_in_detector(data):
+    data["detector"]["core_n"] = data["bias"].pop("core_n")
+
+
+def missing_cell(data):
+    del data["bias"]
+
+
+def unknown_cell(data):
+    data["driver"] = dict(data["detector"])
+
+
+def flat_layout(data):
+    detector = data.pop("detector")
+    data.pop("bias")
+    data.update(detector)
 
 
 BROKEN = [
-    (unknown_key, "unknown key spacing_um"),
+    (unknown_key, "detector: m10: unknown key spacing_um"),
     (unknown_kind, "unknown kind"),
     (zero_width, "width_um = 0 is not a positive size"),
-    (boolean_count, "fingers = True is not a count"),
+    (boolean_count, "units = True is not a count"),
     (capacitor_fingers, "only a transistor has fingers"),
     (missing_device, "no size for m13"),
     (extra_device, "unknown devices m14"),
+    (removed_device, "unknown devices m3"),
+    (bias_device_in_detector, "bias: no size for core_n"),
+    (missing_cell, "no sizes for the cell bias"),
+    (unknown_cell, "unknown cells driver"),
+    (flat_layout, "unknown cells"),
 ]
 
 
+# Each break makes the whole file unreadable, whichever cell is asked for.
+@pytest.mark.parametrize("cell", ["detector", "bias"])
 @pytest.mark.parametrize("change, message", BROKEN)
-def test_broken_sizes_fail(tmp_path, change, message):
+def test_broken_sizes_fail(tmp_path, change, message, cell):
     data = built()
     change(data)
     with pytest.raises(SizesError, match=message):
-        read(written(tmp_path, data), DETECTOR)
+        read(written(tmp_path, data), cell)
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(SizesError, match="no cell 'driver'"):
+        read(SIZES, "driver")
 
 
 def test_garbled_json_fails(tmp_path):
     path = tmp_path / "sizes.json"
     path.write_text(SIZES.read_text()[:200])
     with pytest.raises(SizesError):
-        read(path, DETECTOR)
+        read(path, "detector")
 
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(SizesError, match="no such sizes file"):
-        read(tmp_path / "sizes.json", DETECTOR)
+        read(tmp_path / "sizes.json", "detector")
 
 
 # SIZE COMMAND

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from azuvane import lookup, specs
-from azuvane.sizing import detector, sizes
+from azuvane.sizing import bias, detector, sizes
 from azuvane.sizing.detector import SizingError
 from azuvane.spice import corners, run
 
@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "tables"
 SIZES = ROOT / "build" / "sizing" / "sizes.json"
 NETLIST = ROOT / "build" / "netlist" / "detector.spice"
+BIAS_NETLIST = ROOT / "build" / "netlist" / "bias.spice"
 OFF_DECK = ROOT / "tests" / "cases" / "m10_off_op.sp"
 TT = corners(ROOT / "signoff" / "deadtime.limits.toml")["tt"]
 
@@ -25,14 +26,25 @@ def tt_tables():
 
 @pytest.fixture(scope="module")
 def built_sizes():
-    return sizes.read(SIZES, sizes.DETECTOR)
+    return sizes.read(SIZES, "detector")
 
-
-# HARD LIMITS
 
 @pytest.fixture(scope="module")
 def committed():
     return specs.load(ROOT / "specs")
+
+
+@pytest.fixture(scope="module")
+def tt_feed(tt_tables, built_sizes, committed):
+    bias_sizes = sizes.read(SIZES, "bias")
+    models = bias.Kit({"tt": TT})
+    lx_deep = bias.deepest_lx(tt_tables, committed.point, committed.bias)
+    figures = bias.evaluate(bias_sizes, tt_tables, TT, committed, built_sizes, models.resistors["tt"],
+                            models.mismatch, lx_deep)
+    return bias.feed(bias_sizes, figures)
+
+
+# HARD LIMITS
 
 
 def predicted_with(figure, first, worst_value):
@@ -149,10 +161,10 @@ def test_m10_current_falls_as_lx_rises(tt_tables, built_sizes):
 
 # SECOND SIMULATION
 
-def test_off_state_current_matches_ngspice(tt_tables, built_sizes, committed, tmp_path):
-    assert NETLIST.is_file(), "make netlists first"
-    figures = detector.predict(built_sizes, tt_tables, TT, committed, 0.1)
-    direct = run(OFF_DECK, NETLIST, TT, tmp_path, wanted=["m10_ids_na", "source_mv"])
+def test_off_state_current_matches_ngspice(tt_tables, built_sizes, committed, tt_feed, tmp_path):
+    assert NETLIST.is_file() and BIAS_NETLIST.is_file(), "make netlists first"
+    figures = detector.predict(built_sizes, tt_tables, TT, committed, 0.1, tt_feed)
+    direct = run(OFF_DECK, [BIAS_NETLIST, NETLIST], TT, tmp_path, wanted=["m10_ids_na", "source_mv"])
 
     # The prediction takes S at 0 V with the window closed.
     assert abs(direct["source_mv"]) < 1.0

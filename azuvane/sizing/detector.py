@@ -12,7 +12,7 @@ COMPARED = (
     "window_ns",
     "vclamp_v",
     "vtail_v",
-    "switch_vgs_max_v",
+    "switch_stress_v",
     "idd_ua",
     "supply_follow_pct",
 )
@@ -30,24 +30,24 @@ def mos(kind, width_um, length_um, fingers=1, units=1):
 
 
 # HAND-CHOSEN DEVICES
-# Mirror units, the switch and the one-shot's logic are chosen once. The sizer sets M4, M10, the
-# replica, C_B, C_detec and the one-shot's capacitor around them.
+# Mirror units, the switch and the one-shot's logic are chosen once. The sizer sets M10, the
+# replica, C_B, C_detec and the one-shot's capacitor around them. M5 takes five units of M9's
+# size, so that the bias cell's output runs at five times I_M9 and matches better. M7 keeps
+# half a unit, which holds the replica near its former current.
 FIXED = {
-    "m3": mos("nmos", 20.0, 2.0, fingers=4),
-    "m5": mos("pmos", 1.0, 8.0, units=2),
-    "m6": mos("pmos", 4.0, 1.0, units=2),
+    "m5": mos("pmos", 2.0, 8.0, units=5),
+    "m6": mos("pmos", 4.0, 1.0, units=5),
     "m7": mos("pmos", 1.0, 8.0),
-    "m8": mos("pmos", 4.0, 1.0, units=2),
-    "m9": mos("pmos", 1.0, 8.0, units=2),
+    "m8": mos("pmos", 4.0, 1.0),
+    "m9": mos("pmos", 2.0, 8.0),
     "rb": mos("rhigh", 0.5, 25.0, units=4),
-    "m11": mos("nmos", 2.0, 0.5),
-    "m12": mos("nmos", 2.0, 0.5),
+    "m11": mos("nmos", 0.5, 0.5),
+    "m12": mos("nmos", 0.5, 0.5),
     "m13": mos("nmos", 2.0, 0.5),
     "pwm_inverter_p": mos("pmos", 1.0, 0.5),
     "pwm_inverter_n": mos("nmos", 0.5, 0.5),
     "delay_p": mos("pmos", 1.0, 0.5),
     "delay_n": mos("nmos", 1.0, 0.5),
-    "delay_source": mos("nmos", 20.0, 2.0, fingers=4),
     "expiry_p": mos("pmos", 0.3, 2.0),
     "expiry_n": mos("nmos", 0.3, 4.0),
     "nor_p_pwm": mos("pmos", 1.0, 0.5),
@@ -56,11 +56,16 @@ FIXED = {
     "nor_n_expired": mos("nmos", 0.5, 0.5),
     "window_inverter_p": mos("pmos", 1.0, 0.5),
     "window_inverter_n": mos("nmos", 0.5, 0.5),
+    "hold_driver_p": mos("pmos", 1.0, 0.5),
+    "hold_driver_n": mos("nmos", 0.5, 0.5),
+    "window_driver_p": mos("pmos", 1.0, 0.5),
+    "window_driver_n": mos("nmos", 0.5, 0.5),
+    "shield_driver_p": mos("pmos", 1.0, 0.5),
+    "shield_driver_n": mos("nmos", 1.0, 0.5),
 }
-M4_LENGTH_UM = 2.0
 M10_LENGTH_UM = 2.0
 REPLICA_FINGERS = 20
-START = {"m4": 0.75, "m10": 1.0, "m10r": 150.0}
+START = {"m10": 1.0, "m10r": 150.0}
 
 
 # DEVICE ACCESS
@@ -139,18 +144,17 @@ def output_current(pmos, sizes, gate, vdd, vdetec):
     return value(pmos, m9, "id", gate, drop, 0.0)
 
 
-def mirror(tables, sizes, detector, vdd, vdetec):
-    bias = detector["bias_na"] * 1e-9
-    vgs3 = diode_vgs(tables.nmos, sizes["m3"], bias)
-    current = bias * sizes["m4"]["width_um"] / sizes["m3"]["width_um"]
-    for _ in range(4):
+def mirror(tables, sizes, feed, vdd, vdetec):
+    """The bias cell's detector_sink draws the input current through M5 and M6 from IDET."""
+    sink = feed["sizes"]["detector_sink"]
+    current = value(tables.nmos, sink, "id", feed["sink_gate"], 1.0, 0.0)
+    for _ in range(6):
         gate, _ = input_stack(tables.pmos, sizes, current)
-        current = value(tables.nmos, sizes["m4"], "id", vgs3, vdd - gate, 0.0)
+        current = value(tables.nmos, sink, "id", feed["sink_gate"], vdd - gate, 0.0)
     gate, _ = input_stack(tables.pmos, sizes, current)
     return {
-        "vgs3": vgs3,
         "gate": gate,
-        "i_m4": current,
+        "i_in": current,
         "i_m9": output_current(tables.pmos, sizes, gate, vdd, vdetec),
     }
 
@@ -218,12 +222,12 @@ def off_current(tables, sizes, vb, vdetec):
     return value(tables.nmos, sizes["m10"], "id", vb, vdetec, 0.0)
 
 
-def edge_charge(tables, sizes, vb, vdd, vclamp, vtail, vdetec, edge_s):
+def edge_charge(tables, sizes, vb, vdd, vclamp, vtail, vdetec, edge_s, window_v):
     """M10's charge on the two Lx ramps that frame the undershoot, from the table."""
 
     def integral(low, high):
         levels = np.linspace(low, high, EDGE_POINTS)
-        currents = [m10_current(tables, sizes, vb, level, vdetec, vdd)[0] for level in levels]
+        currents = [m10_current(tables, sizes, vb, level, vdetec, window_v)[0] for level in levels]
         return np.trapezoid(currents, levels)
 
     # Above V_B M10 carries less than its off-state current, so the fall is counted from V_B down.
@@ -259,21 +263,22 @@ def trip_voltage(tables, sizes, vdd):
     return brentq(mismatch, 0.05, vdd - 0.05, xtol=1e-5)
 
 
-def window(tables, sizes, vdd, vgs3, cap_f=None):
-    """The delay node falls from VDD at the mirrored bias current until the expiry inverter trips.
+def window(tables, sizes, feed, vdd, cap_f=None):
+    """The delay node falls from VDD at the bias cell's window current until the expiry inverter trips.
 
-    The node between delay_n and delay_source rests at 0 V while PWM is high, so it takes its
-    share of the delay node's charge as the window opens and then falls with it.
+    IWIN, between delay_n and the bias cell's window_sink, rests at 0 V while PWM is high, so it
+    takes its share of the delay node's charge as the window opens and then falls with it.
     """
     nmos, pmos = tables.nmos, tables.pmos
     trip = trip_voltage(tables, sizes, vdd)
-    sink = value(nmos, sizes["delay_source"], "id", vgs3, trip, 0.0)
+    window_sink = feed["sizes"]["window_sink"]
+    sink = value(nmos, window_sink, "id", feed["sink_gate"], trip, 0.0)
     middle = (vdd + trip) / 2
     gates = (value(nmos, sizes["expiry_n"], "cgg", middle, vdd / 2, 0.0)
              + value(pmos, sizes["expiry_p"], "cgg", vdd - middle, vdd / 2, 0.0))
     drains = (value(nmos, sizes["delay_n"], "cjd", 0.0, middle, 0.0)
               + value(pmos, sizes["delay_p"], "cjd", 0.0, vdd - middle, 0.0))
-    tail = (value(nmos, sizes["delay_source"], "cjd", 0.0, 0.0, 0.0)
+    tail = (value(nmos, window_sink, "cjd", 0.0, 0.0, 0.0)
             + value(nmos, sizes["delay_n"], "cjd", 0.0, 0.0, 0.0))
     if cap_f is None:
         cap_f = capacitance(tables.passives, sizes["delay_cap"])
@@ -321,9 +326,9 @@ def crowbar_charge(tables, sizes, vdd, timing):
     return np.trapezoid(currents, levels) * timing["node_f"] / timing["sink"]
 
 
-def switching_charge(tables, sizes, vdd, vclamp):
-    """Charge that the one-shot's logic draws from VDD each period to swing its nodes, and that
-    the NOR gives M11 and M12 when Lx drops their channels to the clamp."""
+def switching_charge(tables, sizes, vdd):
+    """Charge that the one-shot's logic draws from VDD each period to swing its nodes. The switch's
+    gates and their drivers swing on V_SW, which the bias cell feeds from a fixed current."""
     nmos, pmos = tables.nmos, tables.pmos
     half = vdd / 2
 
@@ -336,38 +341,38 @@ def switching_charge(tables, sizes, vdd, vclamp):
         return value(table, sizes[name], "cjd", 0.0, half, 0.0)
 
     pwm_b = gate("delay_p") + gate("delay_n") + drain("pwm_inverter_p") + drain("pwm_inverter_n")
-    window_node = (gate("m11") + gate("m12") + gate("window_inverter_p") + gate("window_inverter_n")
-                   + drain("nor_p_expired") + drain("nor_n_pwm") + drain("nor_n_expired"))
-    window_b = gate("m13") + drain("window_inverter_p") + drain("window_inverter_n")
-    channels = sum(value(nmos, sizes[name], "cgg", vdd - vclamp, 0.0, vclamp) for name in ("m11", "m12"))
-    return (pwm_b + window_node + window_b) * vdd + channels * (vdd - vclamp)
+    open_node = (gate("window_inverter_p") + gate("window_inverter_n") + gate("hold_driver_p")
+                 + gate("hold_driver_n") + drain("nor_p_expired") + drain("nor_n_pwm") + drain("nor_n_expired"))
+    closed = (gate("window_driver_p") + gate("window_driver_n") + gate("shield_driver_p") + gate("shield_driver_n")
+              + drain("window_inverter_p") + drain("window_inverter_n"))
+    return (pwm_b + open_node + closed) * vdd
 
 
 # PREDICTION
 
-def evaluate(sizes, tables, corner, specs, iload, supply=True):
+def evaluate(sizes, tables, corner, specs, iload, feed, supply=True):
     point, detector = specs.point, specs.detector
     vdd = corner.vdd
     period = period_s(point)
     vdetec = vdd - point["vdetec_below_vdd_v"]
     edge = point["lx_edge_ns"] * 1e-9
 
-    chain = mirror(tables, sizes, detector, vdd, vdetec)
+    chain = mirror(tables, sizes, feed, vdd, vdetec)
     bias = gate_bias(tables, sizes, chain["gate"], vdd)
     vb, i_m9 = bias["vb"], chain["i_m9"]
-    timing = window(tables, sizes, vdd, chain["vgs3"])
+    timing = window(tables, sizes, feed, vdd)
 
     vclamp = clamp_voltage(tables, point, vdd, iload)
     vtail = tail_voltage(tables, point, vdd, iload)
-    clamp_a, source = m10_current(tables, sizes, vb, vclamp, vdetec, vdd)
-    tail_a, _ = m10_current(tables, sizes, vb, vtail, vdetec, vdd)
+    clamp_a, source = m10_current(tables, sizes, vb, vclamp, vdetec, feed["vsw"])
+    tail_a, _ = m10_current(tables, sizes, vb, vtail, vdetec, feed["vsw"])
     off_a = off_current(tables, sizes, vb, vdetec)
 
     m10 = sizes["m10"]
     ratio = m10["width_um"] * m10["units"] / m10["length_um"]
     vgs_clamp = vb - source
     k_prime, vt = fit_square_law(tables, sizes, vgs_clamp, vdetec - source, source, specs.detector["fit_span_v"])
-    edges = edge_charge(tables, sizes, vb, vdd, vclamp, vtail, vdetec, edge)
+    edges = edge_charge(tables, sizes, vb, vdd, vclamp, vtail, vdetec, edge, feed["vsw"])
     open_s = timing["window_s"] - point["q2_delay_ns"] * 1e-9 - 2 * edge
     undershoot = undershoot_time(i_m9, period, k_prime, vt, ratio, vgs_clamp, tail_a, edges, open_s)
 
@@ -375,9 +380,9 @@ def evaluate(sizes, tables, corner, specs, iload, supply=True):
     # The sizing loop leaves out the supply current, which sets no size and takes most of the time.
     current = math.nan
     if supply:
-        current = (detector["bias_na"] * 1e-9 + chain["i_m4"] + i_m9 + bias["i_b"]
+        current = (chain["i_in"] + i_m9 + bias["i_b"]
                    + (timing["node_f"] * vdd + crowbar_charge(tables, sizes, vdd, timing)
-                      + switching_charge(tables, sizes, vdd, vclamp)) / period)
+                      + switching_charge(tables, sizes, vdd)) / period)
     return {
         "balance_ns": undershoot * 1e9,
         "m9_na": i_m9 * 1e9,
@@ -387,8 +392,7 @@ def evaluate(sizes, tables, corner, specs, iload, supply=True):
         "window_ns": timing["window_s"] * 1e9,
         "vclamp_v": vclamp,
         "vtail_v": vtail,
-        # The window holds M11's gate at VDD while its source sits at the clamp.
-        "switch_vgs_max_v": vdd - vclamp,
+        "m11_vgs_clamp_v": feed["vsw"] - vclamp,
         "idd_ua": current * 1e6,
         # C_detec returns to VDD. The few femtofarads of junction on v_detec are left out.
         "supply_follow_pct": 100.0,
@@ -396,7 +400,10 @@ def evaluate(sizes, tables, corner, specs, iload, supply=True):
         "i_b_na": bias["i_b"] * 1e9,
         "r_b_kohm": bias["r_b"] * 1e-3,
         "m10_clamp_ua": clamp_a * 1e6,
+        "m10_source_v": source,
+        "i_in_na": chain["i_in"] * 1e9,
         "m10_cgg_ff": value(tables.nmos, m10, "cgg", vgs_clamp, vdetec - source, source) * 1e15,
+        "m10_drop_v": vdd - vclamp,
         "vb_kick_mv": (value(tables.nmos, m10, "cgg", vgs_clamp, vdetec - source, source) * (vdd - vclamp)
                        / capacitance(tables.passives, sizes["cb"]) * 1e3),
         "m10_vgs_clamp_v": vgs_clamp,
@@ -408,19 +415,19 @@ def evaluate(sizes, tables, corner, specs, iload, supply=True):
     }
 
 
-def predict(sizes, tables, corner, specs, iload):
-    return evaluate(sizes, tables, corner, specs, iload)
+def predict(sizes, tables, corner, specs, iload, feed):
+    return evaluate(sizes, tables, corner, specs, iload, feed)
 
 
-def fit_check(sizes, tables, corner, specs, iload):
+def fit_check(sizes, tables, corner, specs, iload, feed):
     """M10's current at the clamp from the fitted square law and from the table."""
     point = specs.point
     vdd = corner.vdd
     vdetec = vdd - point["vdetec_below_vdd_v"]
-    chain = mirror(tables, sizes, specs.detector, vdd, vdetec)
+    chain = mirror(tables, sizes, feed, vdd, vdetec)
     vb = gate_bias(tables, sizes, chain["gate"], vdd)["vb"]
     vclamp = clamp_voltage(tables, point, vdd, iload)
-    table_a, source = m10_current(tables, sizes, vb, vclamp, vdetec, vdd)
+    table_a, source = m10_current(tables, sizes, vb, vclamp, vdetec, feed["vsw"])
     k_prime, vt = fit_square_law(tables, sizes, vb - source, vdetec - source, source, specs.detector["fit_span_v"])
     m10 = sizes["m10"]
     ratio = m10["width_um"] * m10["units"] / m10["length_um"]
@@ -450,8 +457,16 @@ def limit_problems(predicted, detector):
         ("balance_ns", "max", detector["balance_ceiling_ns"], "the balance"),
         ("balance_ns", "min", detector["balance_floor_ns"], "the balance"),
     )
+    return over_limits(predicted, checks)
+
+
+def over_limits(predicted, checks):
+    """Each (figure, sense, limit, words) against the worst case of the predictions."""
     problems = []
     for figure, sense, limit, words in checks:
+        missing = [case for case, figures in predicted.items() if figure not in figures]
+        if missing:
+            raise SizingError(f"no {figure} predicted at {', '.join(missing)}")
         values = {case: figures[figure] for case, figures in predicted.items()}
         case = worst(values, sense)
         over = values[case] > limit if sense == "max" else values[case] < limit
@@ -469,7 +484,6 @@ def rounded(width_um, step):
 
 def assemble(widths, cdetec_side, delay_side, cb_side):
     sizes = dict(FIXED)
-    sizes["m4"] = mos("nmos", widths["m4"], M4_LENGTH_UM)
     sizes["m10"] = mos("nmos", widths["m10"], M10_LENGTH_UM)
     sizes["m10r"] = mos("nmos", widths["m10r"], M10_LENGTH_UM, fingers=REPLICA_FINGERS)
     sizes["cdetec"] = mos("cmim", cdetec_side, cdetec_side)
@@ -478,8 +492,9 @@ def assemble(widths, cdetec_side, delay_side, cb_side):
     return sizes
 
 
-def size(tables_by_corner, corners, specs):
-    """Detector sizes and the predicted figures at every locked corner and load."""
+def size(tables_by_corner, corners, specs, feeds):
+    """Detector sizes and the predicted figures at every locked corner and load, with what the
+    bias cell feeds the detector at each corner."""
     point, detector = specs.point, specs.detector
     typical = tables_by_corner["tt"]
     vdd = corners["tt"].vdd
@@ -492,23 +507,20 @@ def size(tables_by_corner, corners, specs):
 
     for _ in range(ITERATIONS):
         sizes = assemble(widths, cdetec_side, delay_side, cb_side)
-        chain = mirror(typical, sizes, detector, vdd, vdd - point["vdetec_below_vdd_v"])
-        timing = window(typical, sizes, vdd, chain["vgs3"], cap_f=0.0)
+        timing = window(typical, sizes, feeds["tt"], vdd, cap_f=0.0)
         delay_side = typical.passives.cmim_side_for(delay_capacitance(timing, vdd, detector["window_ns"] * 1e-9))
 
         sizes = assemble(widths, cdetec_side, delay_side, cb_side)
         predicted = {f"{name}@{iload}A": evaluate(sizes, tables_by_corner[name], corners[name], specs, iload,
-                                                  supply=False)
+                                                  feeds[name], supply=False)
                      for name, iload in cases}
         off = {case: figures["m10_off_pct"] for case, figures in predicted.items()}
         balance = {case: figures["balance_ns"] for case, figures in predicted.items()}
-        typical_m9 = predicted[f"tt@{point['iloads_a'][0]}A"]["m9_na"]
         heavy = predicted[f"tt@{max(point['iloads_a'])}A"]
         cb_side = typical.passives.cmim_side_for(
-            heavy["m10_cgg_ff"] * 1e-15 * heavy["switch_vgs_max_v"] / (detector["vb_kick_mv"] * 1e-3))
+            heavy["m10_cgg_ff"] * 1e-15 * heavy["m10_drop_v"] / (detector["vb_kick_mv"] * 1e-3))
 
         scale = {
-            "m4": detector["m9_na"] / typical_m9,
             "m10r": off[worst(off, "max")] / detector["off_state_target_pct"],
             "m10": math.sqrt(balance[worst(balance, "min")] * balance[worst(balance, "max")]
                              / (detector["balance_floor_ns"] * detector["balance_ceiling_ns"])),
@@ -520,12 +532,12 @@ def size(tables_by_corner, corners, specs):
         raise SizingError(f"the detector's widths did not settle in {ITERATIONS} iterations: {scale}")
 
     widths = {
-        "m4": rounded(widths["m4"], 0.01),
         "m10": rounded(widths["m10"], 0.01),
         "m10r": rounded(widths["m10r"], 0.01 * REPLICA_FINGERS),
     }
     sizes = assemble(widths, rounded(cdetec_side, 0.01), rounded(delay_side, 0.01), rounded(cb_side, 0.01))
-    predicted = {f"{name}@{iload}A": evaluate(sizes, tables_by_corner[name], corners[name], specs, iload)
+    predicted = {f"{name}@{iload}A": evaluate(sizes, tables_by_corner[name], corners[name], specs, iload,
+                                              feeds[name])
                  for name, iload in cases}
     problems = limit_problems(predicted, detector)
     if problems:

@@ -2,7 +2,7 @@ import json
 import math
 from pathlib import Path
 
-KINDS = ("nmos", "pmos", "rhigh", "cmim")
+KINDS = ("nmos", "pmos", "rhigh", "rppd", "cmim")
 REQUIRED = ("kind", "width_um", "length_um")
 OPTIONAL = ("fingers", "units")
 
@@ -55,8 +55,28 @@ def parse(data, expected=None):
     return sizes
 
 
-def read(path, expected=None):
+def parse_cells(data):
+    if not isinstance(data, dict) or not data:
+        raise SizesError("no cells")
+    unknown = sorted(set(data) - set(CELLS))
+    missing = sorted(set(CELLS) - set(data))
+    if unknown:
+        raise SizesError(f"sizes for unknown cells {', '.join(unknown)}")
+    if missing:
+        raise SizesError(f"no sizes for the cell {', '.join(missing)}")
+    found = {}
+    for cell, devices in CELLS.items():
+        try:
+            found[cell] = parse(data[cell], devices)
+        except SizesError as error:
+            raise SizesError(f"{cell}: {error}") from error
+    return found
+
+
+def read(path, cell):
     path = Path(path)
+    if cell not in CELLS:
+        raise SizesError(f"no cell {cell!r}, only {', '.join(CELLS)}")
     if not path.is_file():
         raise SizesError(f"{path}: no such sizes file")
     try:
@@ -64,23 +84,34 @@ def read(path, expected=None):
     except json.JSONDecodeError as error:
         raise SizesError(f"{path}: {error}") from error
     try:
-        return parse(data, expected)
+        return parse_cells(data)[cell]
     except SizesError as error:
         raise SizesError(f"{path}: {error}") from error
 
 
-def write(path, sizes):
+def write(path, cells):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(parse(sizes), indent=2) + "\n")
+    path.write_text(json.dumps(parse_cells(cells), indent=2) + "\n")
 
 
 # DETECTOR DEVICES
 DETECTOR = (
-    "m3", "m4", "m5", "m6", "m7", "m8", "m9",
+    "m5", "m6", "m7", "m8", "m9",
     "m10r", "rb", "cb", "m10", "cdetec",
     "m11", "m12", "m13",
-    "pwm_inverter_p", "pwm_inverter_n", "delay_p", "delay_n", "delay_source", "delay_cap",
+    "pwm_inverter_p", "pwm_inverter_n", "delay_p", "delay_n", "delay_cap",
     "expiry_p", "expiry_n", "nor_p_pwm", "nor_p_expired", "nor_n_pwm", "nor_n_expired",
-    "window_inverter_p", "window_inverter_n",
+    "window_inverter_p", "window_inverter_n", "hold_driver_p", "hold_driver_n",
+    "window_driver_p", "window_driver_n", "shield_driver_p", "shield_driver_n",
 )
+
+# BIAS DEVICES
+BIAS = (
+    "core_p", "core_p_diode", "core_n", "core_n_wide", "core_resistor",
+    "startup_leak", "startup_sense", "startup_pull", "startup_cap",
+    "sink_source", "sink_diode", "detector_sink", "window_sink", "spare_sink_1", "spare_sink_2",
+    "rail_source", "rail_top", "rail_middle", "rail_bottom", "rail_cap",
+)
+
+CELLS = {"bias": BIAS, "detector": DETECTOR}

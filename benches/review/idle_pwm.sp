@@ -3,13 +3,14 @@
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include ../netlist/bias.spice
 .include ../netlist/detector.spice
 
 Vdd vdd 0 3.3
-Ibias vdd ibias 1u
 Vpwm pwm 0 0
 Vlx lx 0 3.3
-XDUT vdd 0 ibias pwm lx vdetec detector
+XBIAS vdd 0 idet iwin vdd vdd vsw voff bias
+XDUT vdd 0 idet iwin vsw voff pwm lx vdetec detector
 
 * v_detec starts near the level that the preset will set
 .ic v(vdetec)=2.3

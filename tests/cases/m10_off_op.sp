@@ -1,12 +1,13 @@
-* operating point of M10 with the window closed and S at ground
+* operating point of M10 with the window closed and S at ground, fed by the bias cell
 .param vdd=3.3
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Ibias vdd ibias 1u
+Vspare spare 0 {vdd}
 Vpwm pwm 0 {vdd}
 Vlx lx 0 {vdd}
 Vhold vdetec 0 {vdd - 1}
-XDUT vdd vss ibias pwm lx vdetec detector
+XBIAS vdd vss idet iwin spare spare vsw voff bias
+XDUT vdd vss idet iwin vsw voff pwm lx vdetec detector
 
 .control
 set num_threads=1

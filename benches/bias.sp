@@ -1,0 +1,66 @@
+* bias reference and switch rail bench
+
+* SUPPLY
+* vdd comes from the corner. The op takes the DC value and each start-up run the ramp.
+.param vdd=3.3 ramp=1u
+Vdd vdd 0 DC {vdd} PWL(0 0 {ramp} {vdd})
+Vss vss 0 0
+
+* LOADS
+* The outputs sink into sources near the levels that their cells give them. spare_sink_1 is a
+* 1:1 copy of the core's current with its drain on VDD, so it reads the reference.
+Vspare1 vdd spare1 0
+Vspare2 vdd spare2 0
+Vdetec idet 0 {vdd - 1.1}
+Vwindow iwin 0 1.5
+
+XDUT vdd vss idet iwin spare1 spare2 vsw voff bias
+
+.control
+set num_threads=1
+option reltol=1e-4
+
+* LEVELS
+op
+let reference = i(vspare1)
+set reference = "$&reference"
+let result = 1e9*reference
+echo "reference_na = $&result"
+let result = -1e9*i(vdetec)
+echo "detector_input_na = $&result"
+let result = -1e9*i(vwindow)
+echo "window_na = $&result"
+echo "vsw_v = $&v(vsw)"
+echo "voff_v = $&v(voff)"
+let result = -1e6*(i(vdd) + i(vspare1) + i(vspare2))
+echo "bias_idd_ua = $&result"
+
+* LINE
+alter vdd dc = 2.97
+op
+let low = i(vspare1)
+set low = "$&low"
+alter vdd dc = 3.63
+op
+let result = 100*(i(vspare1) - $low)/$reference
+echo "reference_change_pct = $&result"
+
+* START-UP FROM A 1 US RAMP
+* The time at which the reference last crosses 95 % of its final value.
+let level = 0.95*$reference
+set level = "$&level"
+tran 1n 10u 0 5n
+meas tran settled when i(vspare1)=$level cross=last
+let result = 1e6*settled
+echo "startup_1us_us = $&result"
+
+* START-UP FROM A 100 US RAMP
+alterparam ramp = 100u
+reset
+tran 10n 110u 0 50n
+meas tran settled when i(vspare1)=$level cross=last
+let result = 1e6*settled
+echo "startup_100us_us = $&result"
+.endc
+
+.end
