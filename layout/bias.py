@@ -109,6 +109,33 @@ def wire_to(name, y, span):
     span[name] = (min(low, y), max(high, y))
 
 
+def wire_units(names, devices, bus_x, diode, drains, track_x, span):
+    """Sources to the tap bus, dummies shorted, drains out to their tracks, and each unit's gate
+    bar by name. startup_leak's gate goes to its source, which keeps it off."""
+    bars = {}
+    for name, device in zip(names, devices):
+        source, drain = device.sources[0], device.drains[0]
+        bar = device.gate_bar()
+        reach(top, source, bus_x)
+        if name == "dummy":
+            device.strap(bar, [source, drain])
+            continue
+        if name == "startup_leak":
+            device.strap(bar, [source])
+            continue
+        bars.setdefault(name, []).append(bar)
+        top.via(bar.center().x, bar.center().y, along="x" if device.turned else "y")
+        if name == diode:
+            device.strap(bar, [drain])
+            continue
+        net = drains[name]
+        y = drain.center().y
+        reach(top, drain, track_x[net])
+        top.via(track_x[net], y, along="x")
+        wire_to(net, y, span)
+    return bars
+
+
 def vertical(x, low, high):
     # A track shorter than this would fall under the Metal2 minimum area.
     middle = (low + high) / 2
@@ -127,27 +154,9 @@ nmos_right = max(device.channel.right for device in nmos)
 nmos_gate_x = nmos_left + gate_offset(nmos_cell)
 output_x = {net: nmos_right + TRACK + index * PITCH for index, net in enumerate(OUTPUTS)}
 output_span = {}
-nmos_bars = []
-
-# units
-for name, device in zip(nmos_order, nmos):
-    source, drain = device.sources[0], device.drains[0]
-    bar = device.gate_bar()
-    reach(top, source, TAP / 2)
-    if name == "dummy":
-        device.strap(bar, [source, drain])
-        continue
-    nmos_bars.append(bar)
-    top.via(bar.center().x, bar.center().y, along="x" if device.turned else "y")
-    if name == "sink_diode":
-        device.strap(bar, [drain])
-        continue
-    net = NMOS_DRAIN[name]
-    y = drain.center().y
-    reach(top, drain, output_x[net])
-    top.via(output_x[net], y, along="x")
-    wire_to(net, y, output_span)
-nmos_gate = (nmos_bars[0].center().y, nmos_bars[-1].center().y)
+nmos_bars = wire_units(nmos_order, nmos, TAP / 2, "sink_diode", NMOS_DRAIN, output_x, output_span)
+nmos_ys = [bar.center().y for bars in nmos_bars.values() for bar in bars]
+nmos_gate = (min(nmos_ys), max(nmos_ys))
 
 # output tracks
 for net, (low, high) in output_span.items():
@@ -169,29 +178,8 @@ if pmos_right - (pmos_bus_left + TAP) > LATCH_UP:
 pmos_gate_x = pmos_left + gate_offset(pmos_cell)
 pmos_track_x = {net: pmos_right + TRACK + index * PITCH for index, net in enumerate(PMOS_TRACKS)}
 pmos_span = {}
-pmos_bars = {}
-
-# units
-for name, device in zip(pmos_names, pmos):
-    source, drain = device.sources[0], device.drains[0]
-    bar = device.gate_bar()
-    reach(top, source, pmos_bus_left + TAP / 2)
-    if name == "dummy":
-        device.strap(bar, [source, drain])
-        continue
-    if name == "startup_leak":
-        device.strap(bar, [source])
-        continue
-    pmos_bars.setdefault(name, []).append(bar)
-    top.via(bar.center().x, bar.center().y, along="x" if device.turned else "y")
-    if name == "core_p_diode":
-        device.strap(bar, [drain])
-        continue
-    net = PMOS_DRAIN[name]
-    y = drain.center().y
-    reach(top, drain, pmos_track_x[net])
-    top.via(pmos_track_x[net], y, along="x")
-    wire_to(net, y, pmos_span)
+pmos_bars = wire_units(pmos_names, pmos, pmos_bus_left + TAP / 2, "core_p_diode", PMOS_DRAIN, pmos_track_x,
+                       pmos_span)
 all_pmos_bars = [bar for bars in pmos_bars.values() for bar in bars]
 pmos_gate = (min(bar.center().y for bar in all_pmos_bars), max(bar.center().y for bar in all_pmos_bars))
 pmos_top = max(device.channel.top for device in pmos)
