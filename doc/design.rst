@@ -778,6 +778,10 @@ every locked corner and both loads.
 The supply follows a 10 % VDD step by 99.3 % to 100.0 % at every corner and load. sigma(I_M9) /
 I_M9 from 40 samples at tt is 3.5 %, against 3.0 % predicted and 3.1 % from the schematic.
 
+The two cells draw 4.6 uA to 4.95 uA from VDD, over the 4 uA that the architecture's budget gives
+the bias, the detector's mirror and the one-shot. The reference core takes 2 uA of that,
+sink_source 1 uA and the rail 0.5 uA. The spare outputs add 2 uA, which the OTAs' budget counts.
+
 .. list-table::
    :header-rows: 1
 
