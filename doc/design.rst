@@ -571,7 +571,8 @@ transient runs ramp the supply from 0 V in 1 us and in 100 us.
      - the time from the start of the ramp at which reference_na last crosses 95 % of its
        final value
 
-The start-up runs use a step cap of 5 ns and 50 ns with reltol 1e-4.
+The start-up runs use a step cap of 5 ns and 50 ns with reltol 1e-4. On the schematic at tt the
+same runs with a 1 ns cap gave 0.460 us and 52.480 us, within a nanosecond of the capped runs.
 
 Mismatch bench
 ~~~~~~~~~~~~~~
