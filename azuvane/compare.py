@@ -51,6 +51,8 @@ def add_arguments(parser):
     parser.add_argument("--bench", default="benches/detector.sp")
     parser.add_argument("--bias-bench", default="benches/bias.sp")
     parser.add_argument("--mismatch-bench", default="benches/mismatch.sp")
+    parser.add_argument("--delay-netlist", default="build/netlist/delay_generator.spice")
+    parser.add_argument("--delay-bench", default="benches/delay.sp")
     parser.add_argument("--samples", type=int, default=40, help="mismatch samples, seeds 1 to N")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--limits", default=str(spice.LIMITS))
@@ -190,6 +192,7 @@ def compare(args):
     lookup = importlib.import_module("azuvane.lookup")
     detector = importlib.import_module("azuvane.sizing.detector")
     bias = importlib.import_module("azuvane.sizing.bias")
+    delay = importlib.import_module("azuvane.sizing.delay")
     sizing = importlib.import_module("azuvane.size")
 
     # PENDING AND CORNER
@@ -198,10 +201,11 @@ def compare(args):
     if corner is None:
         raise CompareError(f"{args.limits} has no tt corner")
     for path, what in ((args.netlist, "netlist"), (args.bias_netlist, "bias netlist"), (args.bench, "bench"),
-                       (args.bias_bench, "bias bench"), (args.mismatch_bench, "mismatch bench")):
+                       (args.bias_bench, "bias bench"), (args.mismatch_bench, "mismatch bench"),
+                       (args.delay_netlist, "delay generator netlist"), (args.delay_bench, "delay bench")):
         if not Path(path).is_file():
             raise CompareError(f"no {what} at {path}")
-    if not detector.COMPARED or not bias.COMPARED:
+    if not detector.COMPARED or not bias.COMPARED or not delay.COMPARED:
         raise CompareError("the sizer compares no figure")
 
     # PREDICTIONS
@@ -212,7 +216,7 @@ def compare(args):
     except Exception as problem:
         raise CompareError(f"{args.specs}: {problem}") from None
     try:
-        sizes = {cell: sizes_module.read(args.sizes, cell) for cell in ("bias", "detector")}
+        sizes = {cell: sizes_module.read(args.sizes, cell) for cell in ("bias", "detector", "delay_generator")}
     except sizes_module.SizesError as problem:
         raise CompareError(f"{args.sizes}: {problem}") from None
     try:
@@ -222,7 +226,7 @@ def compare(args):
     loads = [number(load, "a load in iloads_a") for load in specs.point.get("iloads_a") or []]
     if not loads:
         raise CompareError("the specs give no load in iloads_a")
-    everything, _ = sizing.predict_all({corner.name: tables}, {corner.name: corner}, specs, sizes)
+    everything, _ = sizing.predict_all({corner.name: tables}, {corner.name: corner}, specs, sizes, judged=False)
     bias_figures = everything["bias"][corner.name]
     feed = bias.feed(sizes["bias"], bias_figures)
     predicted = {}
@@ -236,6 +240,8 @@ def compare(args):
             1e6 * number(table_a, f"{name} table"),
         )
     bias_predicted = picked(bias_figures, bias.COMPARED, lambda figure: row_name(figure, None, "bias"))
+    delay_predicted = picked(everything["delay"][corner.name], delay.COMPARED,
+                             lambda figure: row_name(figure, None, "delay"))
 
     # DETECTOR BENCH
     netlists = [args.bias_netlist, args.netlist]
@@ -262,6 +268,13 @@ def compare(args):
         if figure not in simulated:
             raise CompareError(f"no bench gives bias.{figure}")
         rows.append(judge(row_name(figure, None, "bias"), None, bias_predicted[figure], simulated[figure], listed))
+
+    # DELAY BENCH
+    folder = Path(args.out) / f"{corner.name}_delay"
+    found = spice.run(args.delay_bench, [args.delay_netlist], corner, folder, wanted=delay.COMPARED)
+    for figure in delay.COMPARED:
+        name = row_name(figure, None, "delay")
+        rows.append(judge(name, None, delay_predicted[figure], measured(found, figure, name, folder), listed))
     return rows
 
 

@@ -2,7 +2,7 @@ import json
 from pathlib import Path
 
 from azuvane import kit, lookup, specs
-from azuvane.sizing import bias, detector
+from azuvane.sizing import bias, delay, detector
 from azuvane.sizing.sizes import SizesError, write
 from azuvane.spice import SpiceError, corners
 
@@ -39,11 +39,20 @@ def report(sizes, predicted):
         lines.append(f"{case:<15} {figures['balance_ns']:>10.2f}  {figures['m9_na']:>5.1f}  {figures['m10_off_pct']:>5.2f}"
                      f"  {figures['tail_share_pct']:>6.2f}  {figures['window_ns']:>9.1f}  {figures['vb_v']:>5.3f}"
                      f"  {figures['vclamp_v']:>7.3f}")
+    lines.append("")
+    lines += table(sizes["delay_generator"], ("starve", "charge_p", "ccap"))
+    lines.append("")
+    lines.append("corner    delays at the v_pd points ns              slope ns/V  gain /V  window V       idd uA")
+    for name, figures in predicted["delay"].items():
+        delays = "  ".join(f"{figures[f'delay_{index}_ns']:>7.4g}" for index in range(1, 6))
+        lines.append(f"{name:<9} {delays}  {figures['slope_ns_per_v']:>10.2f}  {figures['gain_per_v']:>7.2f}"
+                     f"  {figures['window_low_v']:.3f} {figures['window_high_v']:.3f}  {figures['idd_ua']:>6.3f}")
     return "\n".join(lines)
 
 
-def predict_all(tables, locked, wanted, sizes, models=None):
-    """Every predicted figure of both cells at these corners, from the sizes as they stand."""
+def predict_all(tables, locked, wanted, sizes, models=None, judged=True):
+    """Every predicted figure of the cells at these corners, from the sizes as they stand. Unless
+    judged, the delay generator's limits, which need every locked corner, are left out."""
     models = models or bias.Kit(locked)
     bias_sizes, detector_sizes = sizes["bias"], sizes["detector"]
     bias_predicted = {}
@@ -62,7 +71,15 @@ def predict_all(tables, locked, wanted, sizes, models=None):
         name = case.split("@")[0]
         figures["switch_stress_v"] = bias_predicted[name]["switch_stress_v"]
         figures["idd_ua"] += bias_predicted[name]["bias_idd_ua"]
-    return {"bias": bias_predicted, "detector": detector_predicted}, problems
+
+    # The loop holds the delay at the detector's balance, which spans the loads at each corner.
+    delay_predicted = {}
+    for name, corner in locked.items():
+        balances = {load: detector_predicted[f"{name}@{load}A"]["balance_ns"] for load in wanted.point["iloads_a"]}
+        delay_predicted[name] = delay.evaluate(sizes["delay_generator"], tables[name], corner, wanted, balances)
+    if judged:
+        problems += delay.limit_problems(delay_predicted, wanted.delay)
+    return {"bias": bias_predicted, "detector": detector_predicted, "delay": delay_predicted}, problems
 
 
 def size_all(tables, locked, wanted):
@@ -71,7 +88,8 @@ def size_all(tables, locked, wanted):
     bias_sizes, bias_predicted = bias.size(tables, locked, wanted, detector.FIXED, models)
     feeds = {name: bias.feed(bias_sizes, figures) for name, figures in bias_predicted.items()}
     detector_sizes, _ = detector.size(tables, locked, wanted, feeds)
-    sizes = {"bias": bias_sizes, "detector": detector_sizes}
+    sizes = {"bias": bias_sizes, "detector": detector_sizes,
+             "delay_generator": delay.size(tables, locked, wanted)}
     predicted, problems = predict_all(tables, locked, wanted, sizes, models)
     if problems:
         raise detector.SizingError("; ".join(problems))

@@ -41,6 +41,17 @@ BIAS_KEYS = {
     "supply_low_v": float,
     "supply_high_v": float,
 }
+DELAY_KEYS = {
+    "vpd_drops_v": list,
+    "regulated_delay_ns": float,
+    "chain_difference_ns": float,
+    "least_step_ns": float,
+    "pwm_edge_ns": float,
+    "ccap_ff": float,
+    "vctrl_load_ff": float,
+    "current_budget_ua": float,
+}
+VPD_POINTS = 5
 
 
 class SpecError(Exception):
@@ -52,6 +63,7 @@ class Specs:
     point: dict
     detector: dict
     bias: dict
+    delay: dict
 
 
 def strict(data, keys, where):
@@ -113,4 +125,16 @@ def load(folder="specs"):
         raise SpecError(f"{bias_path}: the rail dip's target must lie below its limit")
     if bias["supply_low_v"] >= bias["supply_high_v"]:
         raise SpecError(f"{bias_path}: supply_low_v must lie below supply_high_v")
-    return Specs(point, detector, bias)
+
+    delay_path = folder / "delay.toml"
+    delay = strict(read_toml(delay_path), DELAY_KEYS, delay_path)
+    drops = delay["vpd_drops_v"]
+    if len(drops) != VPD_POINTS or any(isinstance(drop, bool) or not isinstance(drop, (int, float))
+                                       or not math.isfinite(drop) or drop <= 0 for drop in drops):
+        raise SpecError(f"{delay_path}: vpd_drops_v = {drops!r} must be {VPD_POINTS} positive voltages")
+    if any(high <= low for high, low in zip(drops, drops[1:])):
+        raise SpecError(f"{delay_path}: vpd_drops_v must fall from the first point to the last")
+    delay["vpd_drops_v"] = [float(drop) for drop in drops]
+    if not math.isclose(delay["vpd_drops_v"][VPD_POINTS // 2], point["vdetec_below_vdd_v"]):
+        raise SpecError(f"{delay_path}: the middle v_pd point must sit vdetec_below_vdd_v below VDD")
+    return Specs(point, detector, bias, delay)

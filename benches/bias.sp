@@ -16,9 +16,11 @@ Vwindow iwin 0 1.5
 
 XDUT vdd vss idet iwin spare1 spare2 vsw voff bias
 
+* A reset after alterparam drops options given inside the control block, so reltol is a card.
+.options reltol=1e-4
+
 .control
 set num_threads=1
-option reltol=1e-4
 
 * LEVELS
 op

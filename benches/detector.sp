@@ -57,9 +57,11 @@ XDUT vdd vss idet iwin vsw voff pwm lx vdetec detector
 * ngspice's transient fallback. A 1 TOhm shunt on every node settles it and carries under 4 pA.
 .options rshunt=1e12
 
+* A reset after alterparam drops options given inside the control block, so reltol is a card.
+.options reltol=1e-4
+
 .control
 set num_threads=1
-option reltol=1e-4
 
 * LEVELS
 op

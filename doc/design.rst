@@ -3,8 +3,9 @@ Design note
 
 The dead-time controller regulates the dead time of the Lx falling edge by watching the
 undershoot on Lx. This note covers the parts built so far: the undershoot detector with its
-on-off switch, which sets the regulated undershoot time by a charge balance on C_detec, and the
-bias cell, which feeds the detector its currents and the switch rail.
+on-off switch, which sets the regulated undershoot time by a charge balance on C_detec, the
+bias cell, which feeds the detector its currents and the switch rail, and the delay generator,
+which turns v_pd into the delay of the Q2 turn-on.
 
 Detector
 --------
@@ -266,16 +267,115 @@ device is a fixed choice in the sizer's table of hand-chosen devices.
    * - startup_leak, startup_sense, startup_pull, startup_cap
      - 10 um by 0.5 um, 0.3 um by 4 um, 1 um by 1 um, MIM 5 um square
 
+Delay generator
+---------------
+
+The delay generator turns v_pd into the delay from the PWM falling edge to the rising edge of
+v_ctrl, which turns Q2 on through the gate drive. While PWM is high, discharge_n holds C_cap at
+ground and the latch is reset, so v_ctrl is low. At the PWM falling edge charge_p turns the
+starved pull-up on, and the starving PMOS, whose gate is v_pd, charges C_cap. When C_cap crosses
+Inv2's threshold, Inv2 and Inv3 raise the latch's set input and v_ctrl rises. A higher v_pd
+starves the pull-up harder and lengthens the delay.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - use
+   * - VDD
+     - supply
+     - core supply, 2.97 V to 3.63 V
+   * - VSS
+     - supply
+     - ground and the body of every NMOS
+   * - PWM
+     - input
+     - the converter's PWM, which resets the latch and discharges C_cap while high
+   * - VPD
+     - input
+     - the filter's output, the starving PMOS's gate
+   * - VCTRL
+     - output
+     - the delayed edge for the gate drive's NAND, high from the set until the PWM rising edge
+
+Circuit
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices
+     - role
+   * - Inv1
+     - charge_p, starve, discharge_n
+     - charge_p on VDD switches the starved pull-up with PWM. The starving PMOS sits between
+       it and C_cap, so the feed node between them shares no charge into C_cap at the edge.
+       discharge_n, unstarved, empties C_cap while PWM is high.
+   * - C_cap
+     - ccap
+     - MIM, top plate on the C_cap node, bottom plate on VSS
+   * - Inv2, Inv3
+     - inverter2_p, inverter2_n, inverter3_p, inverter3_n
+     - two inversions from C_cap to the set input S, so S is low through the PWM high phase
+       (finding O2). Inv2 has 2 um channels to keep its crowbar current small while C_cap ramps
+       slowly through its threshold.
+   * - NOR latch
+     - q_p_reset, q_p_hold, q_n_reset, q_n_hold, q_bar_p_set, q_bar_p_hold, q_bar_n_set,
+       q_bar_n_hold
+     - Q is NOR(PWM, Q_bar) and Q_bar is NOR(S, Q). R is PWM itself.
+   * - Inv4
+     - inverter4_p, inverter4_n
+     - reads Q_bar, so v_ctrl follows Q while the latch's Q node carries only the latch's gates
+
+v_ctrl falls a little over a nanosecond after the PWM rising edge rather than with it. Until
+C_cap has discharged and S has fallen, both latch inputs are high and Q_bar stays low, so v_ctrl
+holds. The gate drive's NAND takes not PWM as its other input, so GN falls with PWM all the
+same. The bench holds this reset time to 5 ns.
+
+Sizes
+~~~~~
+
+The sizer sets the width of the starving PMOS and of charge_p, which share it, and C_cap's
+side. The logic is a fixed choice in the sizer's table of hand-chosen devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - size
+   * - starve
+     - 25.44 um by 1 um in 8 fingers
+   * - charge_p
+     - 25.44 um by 0.5 um in 8 fingers
+   * - ccap
+     - MIM, 8.11 um square, 100 fF at tt
+   * - discharge_n
+     - 2 um by 0.5 um
+   * - inverter2_p, inverter2_n
+     - 1 um by 2 um, 0.5 um by 2 um
+   * - inverter3_p, inverter3_n, the latch's PMOS and NMOS
+     - 1 um by 0.5 um, 0.5 um by 0.5 um
+   * - inverter4_p, inverter4_n
+     - 2 um by 0.5 um, 1 um by 0.5 um
+
 Sizing
 ------
 
 ``azuvane size`` reads the operating point (``specs/operating_point.toml``), the detector's
-targets (``specs/detector.toml``) and the bias cell's (``specs/bias.toml``), looks every device
+targets (``specs/detector.toml``), the bias cell's (``specs/bias.toml``) and the delay
+generator's (``specs/delay.toml``), looks every device
 up in the ngspice tables at its real terminal voltages, and writes ``build/sizing/sizes.json``
 and ``build/sizing/predicted.json``, each with a section for each cell. The generators and the
 layouts read the sizes from there. The bias cell is sized first, from the detector's fixed
-devices, and the detector then on what the bias cell feeds it at each corner. The symbols below
-are those of ``azuvane/sizing/detector.py`` and ``azuvane/sizing/bias.py``.
+devices, and the detector then on what the bias cell feeds it at each corner. The delay
+generator is sized on its own, and its regulated window is then taken from the detector's
+predicted balance. The symbols below are those of ``azuvane/sizing/detector.py``,
+``azuvane/sizing/bias.py`` and ``azuvane/sizing/delay.py``.
 
 Device tables
 ~~~~~~~~~~~~~
@@ -477,6 +577,59 @@ and core_n at 1.3 %, and the total is 3.0 %.
 The reference's change over the supply range is ``reference_na`` at 3.63 V less that at 2.97 V,
 at the corner's process and temperature.
 
+Delay generator sizing
+~~~~~~~~~~~~~~~~~~~~~~
+
+``azuvane/sizing/delay.py`` takes the delay as the architecture writes it, t_delay = C_cap dV /
+I(v_pd), with each term at its real voltages. The delay from PWM at VDD/2 to v_ctrl at VDD/2 is
+
+    t_delay = t_edge / 2 + integral from 0 to V_trip of C_node(V) / I(v_pd, V) dV + t_lag
+
+``V_trip`` is Inv2's threshold from the tables, where its NMOS and PMOS carry the same current
+with the output at VDD/2. ``I(v_pd, V)`` is the current of charge_p and the starving PMOS in
+series with C_cap's node at V. charge_p has its gate at 0 V, and the feed node between them is
+solved where both carry the same current, so the starving PMOS is taken at its real source-drain
+voltage and body bias. ``C_node`` is C_cap at the corner's MIM section with Inv2's gate
+capacitance and the drain junctions of the starving PMOS and discharge_n. charge_p turns fully
+on and discharge_n off only once PWM reaches ground, half an edge after its VDD/2 crossing,
+hence ``t_edge / 2``.
+
+``t_lag`` runs from C_cap's threshold crossing to v_ctrl at VDD/2. Inv2's slow input and long
+channels make it about a nanosecond at tt, too long for a sum of step delays, so the sizer steps
+the five logic nodes with explicit Euler in 4 ps steps, each node's NMOS and PMOS currents from
+the tables at its instant voltages and C_cap's node ramping at its rate at the threshold. The
+series PMOS of each NOR are combined as two resistors. Each logic node carries its gates and
+drains, with each gate-drain overlap counted twice, since the ends swing apart. The overlap is
+taken as half the off-state gate capacitance. The lag is simulated at five ramp rates across
+the range and read between them on a log scale.
+
+The figures at each locked corner are
+
+- the delay at the five v_pd points, ``vpd_drops_v`` below VDD in ``specs/delay.toml``,
+- the slope between the second and fourth points, which the loop gain K uses, and the slope over
+  the middle delay in /V, the starving PMOS's effective gm/I that sets K with I_M9 T_sw / C_detec,
+- the least step between neighbouring points,
+- the longest delay over the off-time, T_sw (1 - V_out / VDD),
+- the regulated window, the v_pd at which the delay equals the detector's predicted balance at
+  0.6 A and at 0.1 A. The loop holds the delay at the balance only while the two driver chains
+  are taken as equal, which we do until the gate drive exists.
+- the mean VDD current at the middle point, from C_cap's node and the feed node charged to VDD,
+  the logic's charge on both edges from the same Euler steps, and the static crowbar of Inv2 and
+  Inv3 over the rest of C_cap's slow ramp.
+
+The sizer widens the starving PMOS until the delay at the middle point is 5.5 ns at tt, the
+geometric middle of the detector_balance bounds. The middle point is a volt below VDD, where the
+detector's sizing holds v_detec, and the filter passes v_detec to v_pd at DC. C_cap is 100 fF at
+tt, large against the 16 fF of gates and junctions on its node. Its hard limits are
+
+- the shortest delay at ff_cold no longer than 2 ns. The architecture asks it below the
+  difference of the two driver chains. Until the gate drive exists we take the low end of the
+  2 ns to 5 ns chain offset that the architecture's Start-up section estimates at ss_hot.
+- the longest delay beyond the off-time at every locked corner,
+- a least step of at least 0.1 ns at every locked corner,
+- both ends of the regulated window inside the five points' range at every locked corner,
+- the mean VDD current within the architecture's 2 uA for the delay generator and its logic.
+
 Benches
 -------
 
@@ -589,18 +742,58 @@ The extracted netlist leaves each rhigh body floating, and without help its oper
 needs ngspice's transient fallback. The detector and mismatch benches therefore put a 1 TOhm
 shunt on every node. It carries under 4 pA, against an off-state current of about 0.2 nA.
 
+Delay bench
+~~~~~~~~~~~
+
+The delay bench runs the delay generator alone, PWM at 1 MHz with the duty 1.8 V / VDD and 1 ns
+edges, v_pd from an ideal source and 10 fF on v_ctrl for the gate drive's NAND. ``alterparam``
+steps v_pd through the five points, 2.0 V, 1.1 V, 1.0 V, 0.9 V and 0.4 V below VDD, with three
+periods each. The run starts with PWM rising, so C_cap begins discharged, and the delay is read
+in the third period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is measured
+   * - delay_1_ns to delay_5_ns
+     - PWM's third falling edge at VDD/2 to v_ctrl's rise at VDD/2. A point whose v_ctrl does
+       not rise before the next PWM rising edge prints the off-time.
+   * - slope_ns_per_v, gain_per_v
+     - (delay_4 - delay_2) / 0.2 V, and that over delay_3
+   * - least_step_ns
+     - the least difference between neighbouring points
+   * - top_set_periods
+     - the periods at the 0.4 V point in which v_ctrl rose, none when the longest delay exceeds
+       the off-time
+   * - vctrl_high_pct
+     - the highest v_ctrl in any PWM high phase at any point, from 5 ns after the rising edge,
+       over VDD
+   * - vctrl_reset_ns, idd_ua
+     - at the middle point, PWM's third rising edge to v_ctrl's fall, and the mean VDD current
+       over the last two periods
+
+The bench caps the step at 2 ns with reltol 1e-4, given as an ``.options`` card because
+``reset`` drops an option set in the control block (finding P5). On the schematic at tt the
+middle delay was 5.376 ns with the 2 ns cap, 5.376 ns with a 1 ns cap and 5.382 ns with a 0.1 ns
+cap, and the slope 24.23 ns/V, 24.20 ns/V and 24.23 ns/V. A run of all five points takes about
+4 s on one core with the 2 ns cap and 34 s with the 0.1 ns cap.
+
 Predicted against ngspice
 -------------------------
 
 ``azuvane compare --schematic`` runs the detector bench at tt on the schematic netlists, once
-for each load, the bias bench once and the mismatch bench at seeds 1 to 40, and prints each
-figure that the sizer predicts beside its ngspice figure. A row misses when the two differ by
-more than 15 %. The fit check compares the fitted square law with the table at M10's clamp
-point. The command exits 1 on a miss that ``signoff/pending`` does not list by its exact row
-name (``azuvane:predict:detector.balance_ns@0.1A``, say), and also when a listed row is met or
-names no row. It reads no sign-off report, so the extracted column is not run. ``make`` runs it.
+for each load, the bias bench once, the mismatch bench at seeds 1 to 40 and the delay bench
+once, and prints each figure that the sizer predicts beside its ngspice figure. A row misses
+when the two differ by more than 15 %. The fit check compares the fitted square law with the
+table at M10's clamp point. The command exits 1 on a miss that ``signoff/pending`` does not list
+by its exact row name (``azuvane:predict:detector.balance_ns@0.1A``, say), and also when a listed
+row is met or names no row. It reads no sign-off report, so the extracted column is not run.
+``make`` runs it.
 
-These rows come from ``make`` at the commit that adds this section. Every row is within 15 %.
+These rows come from ``make`` at the commit that adds the delay generator, with reltol 1e-4 kept
+through every reset of the benches (finding P5). Every row is within 15 % except the two
+tail-share rows, which ``signoff/pending`` lists as misses.
 
 .. list-table::
    :header-rows: 1
@@ -612,29 +805,29 @@ These rows come from ``make`` at the commit that adds this section. Every row is
      - 0.6 A ngspice
    * - balance_ns
      - 6.33
-     - 6.28
+     - 6.33
      - 3.21
-     - 3.15
+     - 3.19
    * - m9_na
      - 50.0
-     - 49.9
+     - 49.8
      - 50.0
-     - 49.9
+     - 49.8
    * - m10_off_pct
      - 0.462
      - 0.479
      - 0.462
-     - 0.469
+     - 0.480
    * - tail_share_pct
      - 0.031
-     - 0.030
+     - 0.267 (MISS, listed)
      - 0.82
-     - 0.79
+     - 1.17 (MISS, listed)
    * - window_ns
      - 60.0
-     - 55.6
+     - 56.2
      - 60.0
-     - 55.6
+     - 56.2
    * - vclamp_v
      - -0.719
      - -0.719
@@ -652,14 +845,14 @@ These rows come from ``make`` at the commit that adds this section. Every row is
      - 3.46
    * - idd_ua
      - 4.02
-     - 4.23
+     - 4.22
      - 4.02
-     - 4.25
+     - 4.22
    * - supply_follow_pct
      - 100.0
-     - 100.2
+     - 100.3
      - 100.0
-     - 100.2
+     - 100.3
    * - fit check, uA
      - 7.45
      - 7.44
@@ -684,11 +877,28 @@ These rows come from ``make`` at the commit that adds this section. Every row is
    * - bias.mismatch_pct
      - 3.04
      - 3.07 (40 samples)
+   * - delay.delay_2_ns
+     - 4.02
+     - 3.81
+   * - delay.delay_3_ns
+     - 5.51
+     - 5.38
+   * - delay.delay_4_ns
+     - 8.61
+     - 8.66
+   * - delay.slope_ns_per_v
+     - 23.0
+     - 24.2
+   * - delay.idd_ua
+     - 0.608
+     - 0.669
 
-The window is the loosest row at +8 %. It was within 1 % while the detector's own delay_source
-sank the one-shot's current, and the one-shot closes 4.4 ns early on the schematic now, on the
-NOR's output as on M12's gate. The supply current is 5 % low, since the model counts the
-one-shot's logic at its static transfer points.
+The tail share is the difference of two window charges in the detector bench, and the 0.1 A
+row's 0.27 % is 0.12 fC of a 50 fC balance. Until reltol held through the resets it read within
+a few percent of the prediction, which we take as chance. The detector_tail_share row's 10 % is
+far from either figure. The window is 7 % long, since the one-shot closes early on the
+schematic with the bias cell's window_sink. The delay generator's supply current is 9 % low,
+with the logic's two edges taken from the sizer's Euler steps.
 
 The balance-factor fault drops the 1/2 from the balance equation (``tests/faults/
 balance_factor.patch``). It leaves the fit alone, so the fit check stays OK while the predicted
@@ -698,9 +908,10 @@ a copy, and so does the faults check of ``signoff run``.
 Results
 -------
 
-These figures come from ``signoff run signoff/deadtime.toml`` on the extracted bias and
-detector (RC parasitics), at the sizes of the commit that adds this note. Every row holds at
-every locked corner and both loads.
+These figures come from ``signoff run signoff/deadtime.toml`` on the extracted bias, detector
+and delay generator (RC parasitics), at the sizes of the commit that adds the delay generator,
+with reltol 1e-4 kept through the benches' resets (finding P5). Every row holds at every locked
+corner and both loads.
 
 .. list-table::
    :header-rows: 1
@@ -717,66 +928,68 @@ every locked corner and both loads.
      - VDD current
    * - tt
      - 0.1 A
-     - 6.27 ns
-     - 49.8 nA
-     - 0.53 %
-     - 0.11 %
-     - 71.8 ns
+     - 6.35 ns
+     - 49.7 nA
+     - 0.55 %
+     - -0.16 %
+     - 69.7 ns
      - 3.37 V
-     - 6.1 %
+     - 6.2 %
      - 4.61 uA
    * - tt
      - 0.6 A
-     - 3.10 ns
-     - 49.8 nA
-     - 0.61 %
-     - 0.98 %
-     - 71.8 ns
+     - 3.22 ns
+     - 49.7 nA
+     - 0.54 %
+     - 1.22 %
+     - 69.7 ns
      - 3.37 V
      - 6.2 %
      - 4.61 uA
    * - ss_hot
      - 0.1 A
-     - 13.20 ns
-     - 55.4 nA
+     - 13.35 ns
+     - 55.3 nA
      - 0.48 %
-     - 0.04 %
-     - 62.2 ns
+     - 0.12 %
+     - 62.6 ns
      - 3.47 V
-     - 5.6 %
+     - 5.5 %
      - 4.79 uA
    * - ss_hot
      - 0.6 A
-     - 8.59 ns
-     - 55.4 nA
-     - 0.48 %
-     - 1.31 %
-     - 62.2 ns
+     - 8.69 ns
+     - 55.3 nA
+     - 0.49 %
+     - 1.43 %
+     - 62.6 ns
      - 3.47 V
-     - 5.6 %
+     - 5.5 %
      - 4.79 uA
    * - ff_cold
      - 0.1 A
-     - 4.03 ns
-     - 48.1 nA
+     - 4.13 ns
+     - 48.5 nA
      - 0.58 %
-     - 0.10 %
-     - 73.1 ns
+     - 0.06 %
+     - 73.7 ns
      - 3.30 V
      - 7.1 %
-     - 4.95 uA
+     - 4.94 uA
    * - ff_cold
      - 0.6 A
-     - 2.26 ns
-     - 48.1 nA
-     - 0.57 %
-     - 1.26 %
-     - 73.1 ns
+     - 2.25 ns
+     - 48.5 nA
+     - 0.58 %
+     - 1.19 %
+     - 73.7 ns
      - 3.30 V
      - 7.1 %
-     - 4.95 uA
+     - 4.94 uA
 
-The supply follows a 10 % VDD step by 99.3 % to 100.0 % at every corner and load. sigma(I_M9) /
+The tail share is the difference of two window charges and reads -0.16 % at tt and 0.1 A, so
+at light load it shows the bench's resolution, not M10's tail. The supply follows a 10 % VDD step
+by 99.9 % to 100.1 % at every corner and load. sigma(I_M9) /
 I_M9 from 40 samples at tt is 3.5 %, against 3.0 % predicted and 3.1 % from the schematic.
 
 The two cells draw 4.6 uA to 4.95 uA from VDD, over the 4 uA that the architecture's budget gives
@@ -835,16 +1048,73 @@ The switch's largest gate voltage is 3.47 V at ss_hot, in the case of the 0.9 A 
 opening edge and again when Lx fell and pulled the gates down through their channels, 2.2 % in
 all at tt. The extracted wiring on the gate nets about triples that.
 
-Extraction lengthens the window by about 30 % at tt (55.6 ns on the schematic, 71.8 ns
-extracted), since the wiring adds to the delay node. The balance spans 2.26 ns to 13.20 ns
+Extraction lengthens the window by about 24 % at tt (56.2 ns on the schematic, 69.7 ns
+extracted), since the wiring adds to the delay node. The balance spans 2.25 ns to 13.35 ns
 against the 2 ns to 15 ns of the detector_balance row. Before the switch was narrowed the
 schematic reached 1.87 ns at ff_cold and 0.6 A (finding P4).
+
+The delay generator's figures come from the same run. The predicted figures are the sizer's at
+the same sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - delay at 2.0 V, 1.1 V, 1.0 V, 0.9 V below VDD, predicted
+     - the same, extracted
+     - slope predicted
+     - slope extracted
+     - gain extracted
+     - reset
+     - VDD current predicted
+     - VDD current extracted
+   * - tt
+     - 1.49, 4.02, 5.51, 8.61 ns
+     - 1.49, 4.29, 5.96, 9.46 ns
+     - 23.0 ns/V
+     - 25.9 ns/V
+     - 4.3 /V
+     - 1.65 ns
+     - 0.61 uA
+     - 0.76 uA
+   * - ss_hot
+     - 2.00, 4.92, 6.34, 8.87 ns
+     - 2.28, 5.43, 6.99, 9.79 ns
+     - 19.7 ns/V
+     - 21.8 ns/V
+     - 3.1 /V
+     - 2.60 ns
+     - 0.57 uA
+     - 0.69 uA
+   * - ff_cold
+     - 1.19, 3.06, 4.25, 6.89 ns
+     - 1.05, 3.20, 4.55, 7.53 ns
+     - 19.2 ns/V
+     - 21.7 ns/V
+     - 4.8 /V
+     - 1.12 ns
+     - 0.65 uA
+     - 0.84 uA
+
+At 0.4 V below VDD v_ctrl rose in none of the three periods at any corner, so the longest delay
+exceeds the off-time of 394 ns to 504 ns. The predicted delay there runs from 1.5 us at ss_hot
+to 450 us at ff_cold. The least step between points is 1.35 ns, at ff_cold, and v_ctrl stays
+below 0.01 % of VDD through every PWM high phase after its reset.
+
+The regulated window, where the delay equals the detector's predicted balance at 0.6 A and at
+0.1 A, is 2.106 V to 2.335 V at tt, 2.067 V to 2.165 V at ss_hot and 2.395 V to 2.624 V at
+ff_cold, predicted. The filter must deliver v_pd over 2.07 V to 2.62 V, 0.80 V to 1.24 V below
+VDD. Extraction lengthens the middle delay by 8 % at tt, with 40 fF of wiring, part of it on
+C_cap's node.
+
+The shortest delay at ss_hot is 2.28 ns, extracted, over the 2 ns that the delay_shortest row
+holds at ff_cold alone. At ff_cold it is 1.05 ns.
 
 Layout
 ------
 
-Both cells are drawn from the SG13_dev PCells and the sizes in ``build/sizing/sizes.json``, by
-``layout/detector.py`` and ``layout/bias.py``. At the sizes of this commit the detector is
+The cells are drawn from the SG13_dev PCells and the sizes in ``build/sizing/sizes.json``, by
+``layout/detector.py``, ``layout/bias.py`` and ``layout/delay_generator.py``. At the sizes of this commit the detector is
 75.2 um by 53.9 um, 4054 um2, with 66 devices in its extracted netlist, and the bias cell is
 43.1 um by 74.5 um, 3207 um2, with 55. Each extracted netlist holds one device for each finger
 and resistor segment, and the shorted dummies.
@@ -890,6 +1160,27 @@ Bias cell
 - Where two substrate ties abut, one is drawn 0.05 um short on that side and filled back out in
   diffusion and implant, so their contact arrays keep the 0.18 um spacing whatever the column
   heights.
+
+Delay generator
+~~~~~~~~~~~~~~~
+
+At the sizes of this commit the delay generator is 34.9 um by 15.8 um, 550 um2, with 31
+transistors, one for each finger, and C_cap in its extracted netlist.
+
+- The logic stands in two rows, PMOS over NMOS, with a Metal2 routing channel between them, in
+  the order Inv4, the two NOR gates, Inv3 and Inv2. Each column holds one stage's PMOS and NMOS.
+- The starving PMOS and charge_p stand side by side at the right end of the PMOS row. Metal2
+  lines across their fingers join the feed node, and another joins the starving PMOS's drains.
+- C_cap lies beside the NMOS row and under the starved pair on the VSS rail. Its top plate takes
+  the C_cap node on Metal3 straight down from the starving PMOS's first drain, through a via
+  stack and a TopMetal1 tab, so the node stays short.
+- An ntap rail over the PMOS row and a ptap rail under the NMOS row tie the wells and carry VDD
+  and VSS.
+- Every port is labelled on metal in the top cell.
+
+The C_cap fault (``tests/faults/ccap_open.patch``) leaves out the via stack and the tab, so the
+top plate floats. The faults check of ``signoff run`` plants it in a copy and holds that lvs
+fails for delay_generator.
 
 Rules for parts not built yet
 -----------------------------

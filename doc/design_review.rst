@@ -29,7 +29,9 @@ Findings of the architecture's review
        longer depended on v_pd.
      - critical
      - S is C_cap through Inv2 and Inv3, R is PWM, v_ctrl is Q through Inv4.
-     - open, delay generator: a delay bench that sweeps v_pd
+     - the delay bench, which steps v_pd through five points, rows delay_monotonic (the least
+       step between neighbouring points, at least 0.1 ns) and delay_hold (v_ctrl below 10 % of
+       VDD through every PWM high phase) at every locked corner on the extracted cell
    * - O3
      - The tables had no body-bias axis, so M10 carried 18 % to 33 % more than a lookup gave.
      - major
@@ -257,6 +259,18 @@ Findings of the project
        degenerates M10 where its current is largest. The drop stays below 10 % of the clamp
        depth at every locked corner, and the sizer's spread fell from 7.0 to 5.8.
      - the detector bench, row detector_balance, at every locked corner and both loads
+   * - P5
+     - ngspice's ``reset`` after ``alterparam`` drops an ``option`` given inside the control
+       block. Every run after the first reset of the detector, bias and delay benches took the
+       default reltol of 1e-3. The delay bench's delay at the middle point read 6.50 ns with a
+       2 ns step cap against 7.39 ns with a 0.1 ns cap.
+     - major
+     - reltol = 1e-4 is an ``.options`` card in every bench. The delay bench's figures then agree
+       within 0.2 % between caps of 2 ns, 1 ns and 0.1 ns. On the detector bench the tail share
+       moved from 0.03 % to 0.27 % at 0.1 A, a difference of 0.12 fC that the bench does not
+       resolve, and compare lists both tail-share rows as misses.
+     - the delay bench at tt with step caps of 5 ns, 2 ns, 1 ns and 0.1 ns (design note, Delay
+       bench)
 
 Runs behind the second review
 -----------------------------

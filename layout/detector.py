@@ -8,7 +8,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from geometry import (  # noqa: E402
-    Sheet, active, bridge, centroid, channel, cover, guard_ring, largest, pcell, point, row, stub, tie, um,
+    Sheet, active, bridge, centroid, channel, cover, guard_ring, largest, outer_strips, pcell, point, row, stub, tie,
+    um,
 )
 
 from azuvane.sizing.sizes import read  # noqa: E402
@@ -98,10 +99,6 @@ def transistor(name, single=True):
 def capacitor(name):
     _, width, length, _ = size(name)
     return pcell(layout, "cmim", w=um(width), l=um(length))
-
-
-def outer_strips(device):
-    return device.strips()[0], device.strips()[-1]
 
 
 # GATE BIAS REPLICA

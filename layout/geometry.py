@@ -223,6 +223,11 @@ def row(sheet, cells, x, y, gap, align="bottom"):
     return placed
 
 
+def outer_strips(device):
+    """A one-finger device's two strips, or a wider device's first and last."""
+    return device.strips()[0], device.strips()[-1]
+
+
 def turned(cell):
     """A PCell whose channel is taller than wide lies on its side in a stack."""
     channel = active(cell)

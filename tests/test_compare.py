@@ -23,6 +23,11 @@ BIAS_PREDICTED = {"reference_na": 1000.0, "vsw_v": 2.2, "m11_vgs_deep_v": 3.5, "
 BIAS_LOG = """reference_na = 1010
 vsw_v = 2.21
 """
+DELAY_COMPARED = ("delay_3_ns", "idd_ua")
+DELAY_PREDICTED = {"delay_3_ns": 5.5, "idd_ua": 0.6}
+DELAY_LOG = """delay_3_ns = 5.4
+idd_ua = 0.65
+"""
 # Three samples at 48, 50 and 52 nA give a sigma over mean of 4 %.
 SAMPLES = (48.0, 50.0, 52.0)
 
@@ -40,6 +45,8 @@ def project(tmp_path, monkeypatch, capsys):
     state = types.SimpleNamespace(
         predicted=dict(PREDICTED),
         bias_predicted=dict(BIAS_PREDICTED),
+        delay_predicted=dict(DELAY_PREDICTED),
+        delay_log=DELAY_LOG,
         fit=(1.0e-6, 1.05e-6),
         log=BENCH_LOG,
         bias_log=BIAS_LOG,
@@ -66,11 +73,13 @@ def project(tmp_path, monkeypatch, capsys):
             raise TableError(state.tables_problem)
         return f"tables {corner_name}"
 
-    def predict_all(tables, corners, specs, sizes):
-        assert (sizes, tables["tt"], list(corners)) == (
-            {"bias": "bias sizes", "detector": "detector sizes"}, "tables tt", ["tt"])
+    def predict_all(tables, corners, specs, sizes, judged=True):
+        assert (sizes, tables["tt"], list(corners), judged) == (
+            {"bias": "bias sizes", "detector": "detector sizes", "delay_generator": "delay_generator sizes"},
+            "tables tt", ["tt"], False)
         detector = {f"tt@{load}A": state.predict(load) for load in (0.1, 0.6)}
-        return {"bias": {"tt": dict(state.bias_predicted)}, "detector": detector}, []
+        return {"bias": {"tt": dict(state.bias_predicted)}, "detector": detector,
+                "delay": {"tt": dict(state.delay_predicted)}}, []
 
     def fit_check(sizes, tables, corner, specs, iload, feed):
         assert feed == ("bias sizes", "feed")
@@ -83,6 +92,9 @@ def project(tmp_path, monkeypatch, capsys):
             return spice.figures(state.log)
         if Path(bench).name == "bias.sp":
             return spice.figures(state.bias_log)
+        if Path(bench).name == "delay.sp":
+            assert tuple(wanted) == DELAY_COMPARED
+            return spice.figures(state.delay_log)
         return {"m9_na": state.samples[seed - 1]}
 
     state.predict = lambda load: dict(state.predicted)
@@ -93,6 +105,7 @@ def project(tmp_path, monkeypatch, capsys):
         "azuvane.lookup": {"load_corner": load_corner, "TableError": TableError},
         "azuvane.sizing.detector": {"fit_check": fit_check, "COMPARED": COMPARED},
         "azuvane.sizing.bias": {"COMPARED": BIAS_COMPARED, "feed": lambda sizes, figures: (sizes, "feed")},
+        "azuvane.sizing.delay": {"COMPARED": DELAY_COMPARED},
         "azuvane.size": {"predict_all": predict_all},
     }
     for name, attributes in stubs.items():
@@ -106,11 +119,14 @@ def project(tmp_path, monkeypatch, capsys):
     netlist.write_text("* stands in for the schematic netlist\n")
     bias_netlist = tmp_path / "bias.spice"
     bias_netlist.write_text("* stands in for the bias netlist\n")
+    delay_netlist = tmp_path / "delay_generator.spice"
+    delay_netlist.write_text("* stands in for the delay generator netlist\n")
     state.pending = tmp_path / "pending"
     argv = [
         "--schematic",
         "--netlist", str(netlist),
         "--bias-netlist", str(bias_netlist),
+        "--delay-netlist", str(delay_netlist),
         "--samples", str(len(SAMPLES)),
         "--bench", str(ROOT / "benches" / "detector.sp"),
         "--limits", str(ROOT / "signoff" / "deadtime.limits.toml"),
@@ -207,13 +223,15 @@ def test_all_rows_met_pass(project):
     assert code == 0
     assert "detector.balance_ns@0.1A" in out and "detector.fit_check@0.6A" in out
     assert "extracted: not run" in out
-    assert out.splitlines()[-1] == "compare: all 12 rows OK"
+    assert "delay.delay_3_ns" in out and "delay.idd_ua" in out
+    assert out.splitlines()[-1] == "compare: all 14 rows OK"
     assert [(folder.name, parameters) for folder, parameters in project.runs][:3] == [
         ("tt_0.1A", {"iload": 0.1}),
         ("tt_0.6A", {"iload": 0.6}),
         ("tt_bias", None),
     ]
-    assert sorted(folder.name for folder, _ in project.runs[3:]) == ["seed_1", "seed_2", "seed_3"]
+    assert sorted(folder.name for folder, _ in project.runs[3:-1]) == ["seed_1", "seed_2", "seed_3"]
+    assert project.runs[-1] == (project.runs[-1][0], None) and project.runs[-1][0].name == "tt_delay"
 
 
 def test_unlisted_miss_fails(project):
@@ -253,7 +271,7 @@ def test_listed_row_that_does_not_exist_fails(project):
 
 
 def test_crash_in_the_prediction_is_an_error(project, monkeypatch):
-    def broken(*arguments):
+    def broken(*arguments, **keywords):
         raise RuntimeError("no convergence")
 
     monkeypatch.setattr(sys.modules["azuvane.size"], "predict_all", broken)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from azuvane.specs import SpecError, load
+from azuvane.specs import DELAY_KEYS, SpecError, load
 
 ROOT = Path(__file__).resolve().parents[1]
 SPECS = ROOT / "specs"
@@ -102,3 +102,46 @@ def test_bias_order_fails(tmp_path, old, new, message):
 ])
 def test_bias_order_just_inside_passes(tmp_path, old, new):
     load(broken_copy(tmp_path, "bias.toml", old, new))
+
+
+# DELAY GENERATOR
+
+DROPS = "vpd_drops_v = [2.0, 1.1, 1.0, 0.9, 0.4]"
+
+BROKEN = [
+    (DROPS, "vpd_drops_v = [2.0, 1.1, 1.0, 0.9]", "must be 5 positive voltages"),
+    (DROPS, 'vpd_drops_v = [2.0, 1.1, 1.0, "0.9", 0.4]', "must be 5 positive voltages"),
+    (DROPS, "vpd_drops_v = [0.4, 0.9, 1.0, 1.1, 2.0]", "must fall"),
+    (DROPS, "vpd_drops_v = [2.0, 1.1, 1.0, 1.0, 0.4]", "must fall"),
+    (DROPS, "vpd_drops_v = [2.0, 1.2, 1.1, 0.9, 0.4]", "middle v_pd point"),
+    ("least_step_ns = 0.1", "", "missing key least_step_ns"),
+    ("least_step_ns = 0.1", "least_step_ns = 0.1\nleast_step_ps = 100.0", "unknown key least_step_ps"),
+]
+
+
+@pytest.mark.parametrize("old, new, message", BROKEN)
+def test_broken_delay_spec_fails(tmp_path, old, new, message):
+    folder = broken_copy(tmp_path, "delay.toml", old, new)
+    with pytest.raises(SpecError, match=message):
+        load(folder)
+
+
+def test_middle_drop_follows_the_operating_point(tmp_path):
+    folder = broken_copy(tmp_path, "operating_point.toml", "vdetec_below_vdd_v = 1.0", "vdetec_below_vdd_v = 1.05")
+    with pytest.raises(SpecError, match="middle v_pd point"):
+        load(folder)
+
+
+def test_missing_delay_spec_fails(tmp_path):
+    folder = tmp_path / "specs"
+    shutil.copytree(SPECS, folder)
+    (folder / "delay.toml").unlink()
+    with pytest.raises(SpecError, match="no such file"):
+        load(folder)
+
+
+def test_committed_delay_specs_load():
+    committed = load(SPECS)
+    assert set(committed.delay) == set(DELAY_KEYS)
+    assert committed.delay["vpd_drops_v"] == [2.0, 1.1, 1.0, 0.9, 0.4]
+    assert committed.delay["vpd_drops_v"][2] == committed.point["vdetec_below_vdd_v"]

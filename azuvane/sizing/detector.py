@@ -254,13 +254,18 @@ def undershoot_time(i_m9, period, k_prime, vt, ratio, vgs_clamp, tail_a, edge_c,
 
 # ONE-SHOT WINDOW
 
-def trip_voltage(tables, sizes, vdd):
+def threshold(tables, pull_down, pull_up, vdd):
+    """The input level at which an inverter's output sits at VDD/2."""
     def mismatch(level):
-        pull_down = value(tables.nmos, sizes["expiry_n"], "id", level, vdd / 2, 0.0)
-        pull_up = value(tables.pmos, sizes["expiry_p"], "id", vdd - level, vdd / 2, 0.0)
-        return pull_down - pull_up
+        down = value(tables.nmos, pull_down, "id", level, vdd / 2, 0.0)
+        up = value(tables.pmos, pull_up, "id", vdd - level, vdd / 2, 0.0)
+        return down - up
 
     return brentq(mismatch, 0.05, vdd - 0.05, xtol=1e-5)
+
+
+def trip_voltage(tables, sizes, vdd):
+    return threshold(tables, sizes["expiry_n"], sizes["expiry_p"], vdd)
 
 
 def window(tables, sizes, feed, vdd, cap_f=None):
@@ -326,19 +331,24 @@ def crowbar_charge(tables, sizes, vdd, timing):
     return np.trapezoid(currents, levels) * timing["node_f"] / timing["sink"]
 
 
+def gate_capacitance(tables, size, vdd):
+    table = tables.nmos if size["kind"] == "nmos" else tables.pmos
+    return value(table, size, "cgg", vdd / 2, vdd / 2, 0.0)
+
+
+def drain_capacitance(tables, size, vdd):
+    table = tables.nmos if size["kind"] == "nmos" else tables.pmos
+    return value(table, size, "cjd", 0.0, vdd / 2, 0.0)
+
+
 def switching_charge(tables, sizes, vdd):
     """Charge that the one-shot's logic draws from VDD each period to swing its nodes. The switch's
     gates and their drivers swing on V_SW, which the bias cell feeds from a fixed current."""
-    nmos, pmos = tables.nmos, tables.pmos
-    half = vdd / 2
-
     def gate(name):
-        table = nmos if sizes[name]["kind"] == "nmos" else pmos
-        return value(table, sizes[name], "cgg", half, half, 0.0)
+        return gate_capacitance(tables, sizes[name], vdd)
 
     def drain(name):
-        table = nmos if sizes[name]["kind"] == "nmos" else pmos
-        return value(table, sizes[name], "cjd", 0.0, half, 0.0)
+        return drain_capacitance(tables, sizes[name], vdd)
 
     pwm_b = gate("delay_p") + gate("delay_n") + drain("pwm_inverter_p") + drain("pwm_inverter_n")
     open_node = (gate("window_inverter_p") + gate("window_inverter_n") + gate("hold_driver_p")

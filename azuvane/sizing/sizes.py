@@ -114,4 +114,13 @@ BIAS = (
     "rail_source", "rail_top", "rail_middle", "rail_bottom", "rail_cap",
 )
 
-CELLS = {"bias": BIAS, "detector": DETECTOR}
+# DELAY GENERATOR DEVICES
+DELAY_GENERATOR = (
+    "charge_p", "starve", "discharge_n", "ccap",
+    "inverter2_p", "inverter2_n", "inverter3_p", "inverter3_n",
+    "q_p_reset", "q_p_hold", "q_n_reset", "q_n_hold",
+    "q_bar_p_set", "q_bar_p_hold", "q_bar_n_set", "q_bar_n_hold",
+    "inverter4_p", "inverter4_n",
+)
+
+CELLS = {"bias": BIAS, "detector": DETECTOR, "delay_generator": DELAY_GENERATOR}

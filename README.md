@@ -4,9 +4,10 @@ azuvane sizes, draws and signs off the analog dead-time controller of a synchron
 (3.3 V in, 1.8 V out, 1 MHz, 0.1 A to 0.6 A) on IHP SG13G2 thick-oxide devices. The controller
 regulates the dead time of the Lx falling edge by watching the undershoot on Lx.
 
-The first blocks are the undershoot detector with its on-off switch and the bias cell that
-feeds it its currents and the switch rail, both sized by the tool from ngspice device tables and
-the kit's model files. The design note is in `doc/design.rst` and the project's review table in
+The blocks built so far are the undershoot detector with its on-off switch, the bias cell that
+feeds it its currents and the switch rail, and the delay generator that turns v_pd into the
+delay of the Q2 turn-on, all sized by the tool from ngspice device tables and the kit's model
+files. The design note is in `doc/design.rst` and the project's review table in
 `doc/design_review.rst`.
 
 ## Getting started
@@ -29,8 +30,8 @@ The `azuvane` command is installed in `.venv` by `make`.
 | command | what it does |
 |---|---|
 | `azuvane tables` | ngspice DC sweeps of sg13_hv_nmos and sg13_hv_pmos at each locked corner into `build/tables/` |
-| `azuvane size` | sizes the bias cell and the detector from `specs/` and the tables into `build/sizing/sizes.json` and `predicted.json` |
-| `azuvane compare --schematic` | runs the detector, bias and mismatch benches at tt on the schematics and prints each predicted figure beside its ngspice figure, OK or MISS at 15 % |
+| `azuvane size` | sizes the bias cell, the detector and the delay generator from `specs/` and the tables into `build/sizing/sizes.json` and `predicted.json` |
+| `azuvane compare --schematic` | runs the detector, bias, mismatch and delay benches at tt on the schematics and prints each predicted figure beside its ngspice figure, OK or MISS at 15 % |
 
 `compare --schematic` exits 1 on a miss that `signoff/pending` does not list as
 `azuvane:predict:ROW`. The extracted column is not run there.
