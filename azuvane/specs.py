@@ -101,14 +101,19 @@ def read_toml(path):
         raise SpecError(f"{path}: {error}") from error
 
 
+def positive_list(values):
+    """True for a list of positive finite numbers, none of them a boolean."""
+    return all(not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+               for value in values)
+
+
 def load(folder="specs"):
     folder = Path(folder)
     point_path = folder / "operating_point.toml"
     point = strict(read_toml(point_path), POINT_KEYS, point_path)
     point["q2"] = strict(point["q2"], Q2_KEYS, f"{point_path} [q2]")
     loads = point["iloads_a"]
-    if not loads or any(isinstance(load, bool) or not isinstance(load, (int, float)) or not math.isfinite(load)
-                        or load <= 0 for load in loads):
+    if not loads or not positive_list(loads):
         raise SpecError(f"{point_path}: iloads_a = {loads!r} must be positive currents")
     point["iloads_a"] = [float(load) for load in loads]
 
@@ -129,8 +134,7 @@ def load(folder="specs"):
     delay_path = folder / "delay.toml"
     delay = strict(read_toml(delay_path), DELAY_KEYS, delay_path)
     drops = delay["vpd_drops_v"]
-    if len(drops) != VPD_POINTS or any(isinstance(drop, bool) or not isinstance(drop, (int, float))
-                                       or not math.isfinite(drop) or drop <= 0 for drop in drops):
+    if len(drops) != VPD_POINTS or not positive_list(drops):
         raise SpecError(f"{delay_path}: vpd_drops_v = {drops!r} must be {VPD_POINTS} positive voltages")
     if any(high <= low for high, low in zip(drops, drops[1:])):
         raise SpecError(f"{delay_path}: vpd_drops_v must fall from the first point to the last")
