@@ -908,10 +908,11 @@ a copy, and so does the faults check of ``signoff run``.
 Results
 -------
 
-These figures come from ``signoff run signoff/deadtime.toml`` on the extracted bias, detector
-and delay generator (RC parasitics), at the sizes of the commit that adds the delay generator,
-with reltol 1e-4 kept through the benches' resets (finding P5). Every row holds at every locked
-corner and both loads.
+These figures come from ``signoff run signoff/deadtime.toml`` in the clean-clone CI run of the
+commit that adds the delay generator, on the extracted bias, detector and delay generator (RC
+parasitics), with reltol 1e-4 kept through the benches' resets (finding P5). A run in the
+working folder at the same commit gave balances up to 0.01 ns apart. Every row holds at every
+locked corner and both loads.
 
 .. list-table::
    :header-rows: 1
@@ -928,7 +929,7 @@ corner and both loads.
      - VDD current
    * - tt
      - 0.1 A
-     - 6.35 ns
+     - 6.36 ns
      - 49.7 nA
      - 0.55 %
      - -0.16 %
@@ -939,8 +940,8 @@ corner and both loads.
    * - tt
      - 0.6 A
      - 3.22 ns
-     - 49.7 nA
-     - 0.54 %
+     - 49.8 nA
+     - 0.53 %
      - 1.22 %
      - 69.7 ns
      - 3.37 V
@@ -968,7 +969,7 @@ corner and both loads.
      - 4.79 uA
    * - ff_cold
      - 0.1 A
-     - 4.13 ns
+     - 4.14 ns
      - 48.5 nA
      - 0.58 %
      - 0.06 %
@@ -978,7 +979,7 @@ corner and both loads.
      - 4.94 uA
    * - ff_cold
      - 0.6 A
-     - 2.25 ns
+     - 2.26 ns
      - 48.5 nA
      - 0.58 %
      - 1.19 %
@@ -989,7 +990,7 @@ corner and both loads.
 
 The tail share is the difference of two window charges and reads -0.16 % at tt and 0.1 A, so
 at light load it shows the bench's resolution, not M10's tail. The supply follows a 10 % VDD step
-by 99.9 % to 100.1 % at every corner and load. sigma(I_M9) /
+by 99.9 % to 100.0 % at every corner and load. sigma(I_M9) /
 I_M9 from 40 samples at tt is 3.5 %, against 3.0 % predicted and 3.1 % from the schematic.
 
 The two cells draw 4.6 uA to 4.95 uA from VDD, over the 4 uA that the architecture's budget gives
@@ -1049,7 +1050,7 @@ opening edge and again when Lx fell and pulled the gates down through their chan
 all at tt. The extracted wiring on the gate nets about triples that.
 
 Extraction lengthens the window by about 24 % at tt (56.2 ns on the schematic, 69.7 ns
-extracted), since the wiring adds to the delay node. The balance spans 2.25 ns to 13.35 ns
+extracted), since the wiring adds to the delay node. The balance spans 2.26 ns to 13.35 ns
 against the 2 ns to 15 ns of the detector_balance row. Before the switch was narrowed the
 schematic reached 1.87 ns at ff_cold and 0.6 A (finding P4).
 
