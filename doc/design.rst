@@ -300,7 +300,8 @@ Ports
      - the filter's output, the starving PMOS's gate
    * - VCTRL
      - output
-     - the delayed edge for the gate drive's NAND, high from the set until the PWM rising edge
+     - the delayed edge for the gate drive's NAND, high from the set until just after the PWM
+       rising edge
 
 Circuit
 ~~~~~~~
@@ -332,7 +333,7 @@ Circuit
      - inverter4_p, inverter4_n
      - reads Q_bar, so v_ctrl follows Q while the latch's Q node carries only the latch's gates
 
-v_ctrl falls a little over a nanosecond after the PWM rising edge rather than with it. Until
+v_ctrl falls 1.1 ns to 2.6 ns after the PWM rising edge on the extracted cell, not with it. Until
 C_cap has discharged and S has fallen, both latch inputs are high and Q_bar stays low, so v_ctrl
 holds. The gate drive's NAND takes not PWM as its other input, so GN falls with PWM all the
 same. The bench holds this reset time to 5 ns.
