@@ -120,14 +120,16 @@ def test_no_ff_cold_prediction_fails(committed):
         delay.limit_problems(found, committed.delay)
 
 
-@pytest.mark.parametrize("figure, corner", [
+# Each figure that over_limits judges, at a corner where it is judged.
+JUDGED = [
     ("delay_1_ns", "ff_cold"),
     ("range_top_ratio", "ss_hot"),
     ("least_step_ns", "ss_hot"),
     ("idd_ua", "ss_hot"),
-    ("window_low_v", "ss_hot"),
-    ("window_high_v", "ss_hot"),
-])
+]
+
+
+@pytest.mark.parametrize("figure, corner", JUDGED + [("window_low_v", "ss_hot"), ("window_high_v", "ss_hot")])
 def test_missing_figure_fails(committed, figure, corner):
     found = predicted_with()
     del found[corner][figure]
@@ -135,12 +137,7 @@ def test_missing_figure_fails(committed, figure, corner):
         delay.limit_problems(found, committed.delay)
 
 
-@pytest.mark.parametrize("figure, corner", [
-    ("delay_1_ns", "ff_cold"),
-    ("range_top_ratio", "ss_hot"),
-    ("least_step_ns", "ss_hot"),
-    ("idd_ua", "ss_hot"),
-])
+@pytest.mark.parametrize("figure, corner", JUDGED)
 def test_nan_figure_fails(committed, figure, corner):
     with pytest.raises(SizingError, match="not a number"):
         delay.limit_problems(predicted_with(figure, math.nan, corner), committed.delay)
