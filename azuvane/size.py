@@ -6,12 +6,15 @@ from azuvane.sizing import bias, delay, detector
 from azuvane.sizing.sizes import SizesError, write
 from azuvane.spice import SpiceError, corners
 
+LIMIT_PREFIX = "azuvane:miss:limit."
+
 
 def add_arguments(parser):
     parser.add_argument("--specs", default="specs")
     parser.add_argument("--tables", default="build/tables")
     parser.add_argument("--limits", default="signoff/deadtime.limits.toml")
     parser.add_argument("--out", default="build/sizing")
+    parser.add_argument("--pending", default="signoff/pending")
 
 
 def table(sizes, names):
@@ -91,9 +94,30 @@ def size_all(tables, locked, wanted):
     sizes = {"bias": bias_sizes, "detector": detector_sizes,
              "delay_generator": delay.size(tables, locked, wanted)}
     predicted, problems = predict_all(tables, locked, wanted, sizes, models)
-    if problems:
-        raise detector.SizingError("; ".join(problems))
-    return sizes, predicted
+    return sizes, predicted, problems
+
+
+def listed_limits(pending_path):
+    """The limit keys that signoff/pending lists as azuvane:limit:FIGURE@CORNER."""
+    path = Path(pending_path)
+    if not path.is_file():
+        raise OSError(f"{path}: no pending list")
+    return {line.split()[0][len(LIMIT_PREFIX):] for line in path.read_text().splitlines()
+            if line.startswith(LIMIT_PREFIX)}
+
+
+def judged(problems, listed, pending):
+    """Lines for the limits missed, and whether sizing may stand: every miss listed, no stale row."""
+    lines = []
+    keys = set()
+    for problem in problems:
+        key = getattr(problem, "key", None)
+        keys.add(key)
+        state = "listed" if key in listed else "not listed"
+        lines.append(f"size: MISS {problem} ({state} as {LIMIT_PREFIX}{key} in {pending})")
+    stale = sorted(listed - keys)
+    lines += [f"size: {LIMIT_PREFIX}{key} in {pending} is met, so remove it" for key in stale]
+    return lines, all(getattr(problem, "key", None) in listed for problem in problems) and not stale
 
 
 def command(args):
@@ -101,7 +125,14 @@ def command(args):
         locked = corners(args.limits)
         wanted = specs.load(args.specs)
         tables = {name: lookup.load_corner(args.tables, name) for name in locked}
-        sizes, predicted = size_all(tables, locked, wanted)
+        listed = listed_limits(args.pending)
+        sizes, predicted, problems = size_all(tables, locked, wanted)
+        lines, standing = judged(problems, listed, args.pending)
+        for line in lines:
+            print(line)
+        if not standing:
+            print("size: error: a limit is missed and not listed, or a listed limit is met")
+            return 1
         out = Path(args.out)
         write(out / "sizes.json", sizes)
     except (specs.SpecError, lookup.TableError, detector.SizingError, SizesError, SpiceError, kit.KitError, OSError,

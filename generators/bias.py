@@ -14,18 +14,21 @@ def bias(sizes):
     mos = cell.mos
 
     # REFERENCE CORE
+    # core_n_wide follows nbias onto the resistor's top, which is core_n's gate, so the loop
+    # settles where core_n's V_GS over the resistor is the current that core_p copies to it.
     mos("core_p", "nbias", "pbias", "VDD", "VDD")
     mos("core_p_diode", "pbias", "pbias", "VDD", "VDD")
-    mos("core_n", "nbias", "nbias", "VSS", "VSS")
+    mos("core_n", "nbias", "degeneration", "VSS", "VSS")
     mos("core_n_wide", "pbias", "nbias", "degeneration", "VSS")
     cell.string("core_resistor", "degeneration", "VSS", "VSS")
 
     # START-UP
     # In the zero-current state only leakage moves kick, and the wide leaker outweighs the narrow
     # sense device, so kick rises with the supply and startup_pull draws pbias down. Once the core
-    # runs, the sense device holds kick at ground and the start-up draws no current.
+    # runs, the resistor's top holds the sense device on, kick stays at ground and the start-up
+    # draws no current. nbias floats in the zero-current state, so it cannot be the sense.
     mos("startup_leak", "kick", "VDD", "VDD", "VDD")
-    mos("startup_sense", "kick", "nbias", "VSS", "VSS")
+    mos("startup_sense", "kick", "degeneration", "VSS", "VSS")
     mos("startup_pull", "pbias", "kick", "VSS", "VSS")
     cell.place("startup_cap", p="VDD", n="kick")
 
@@ -40,8 +43,7 @@ def bias(sizes):
     # SWITCH RAIL
     mos("rail_source", "VSW", "pbias", "VDD", "VDD")
     mos("rail_top", "VSW", "VSW", "VOFF", "VSS")
-    mos("rail_middle", "VOFF", "VOFF", "rail_low", "VSS")
-    mos("rail_bottom", "rail_low", "rail_low", "VSS", "VSS")
+    mos("rail_bottom", "VOFF", "VOFF", "VSS", "VSS")
     cell.place("rail_cap", p="VSW", n="VSS")
     return cell.module
 

@@ -30,7 +30,10 @@ def detector(sizes):
     cell.place("cb", p="vb", n="VSS")
 
     # DETECTOR
-    mos("m10", "VDETEC", "vb", "s", "VSS")
+    # R_D degenerates M10, so its current at the clamp follows the clamp depth over a resistor more
+    # than M10's own mobility and threshold, which move it most between the cold and hot corners.
+    mos("m10", "VDETEC", "vb", "s10", "VSS")
+    cell.string("rd", "s10", "s", "VSS")
     cell.place("cdetec", p="VDETEC", n="VDD")
 
     # ON-OFF SWITCH

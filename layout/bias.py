@@ -199,15 +199,14 @@ pmos_bus = tie(top, "ntap1", pmos_bus_left, pmos_bus_bottom, pmos_bus_left + TAP
 
 strip_bottom = pmos_top + TAP_CLEAR
 rail_y = strip_bottom + TAP + TAP_CLEAR
-rail_names = ("rail_bottom", "rail_middle", "rail_top")
+rail_names = ("rail_bottom", "rail_top")
 rails = dict(zip(rail_names, row(top, [transistor(name) for name in rail_names], pmos_left, rail_y, ROW_GAP)))
 for name in rail_names:
     device = rails[name]
     device.strap(device.gate_bar(), [device.drains[0]])
 
-# rail_low and VOFF
-bridge(top, rails["rail_bottom"].drains[0], rails["rail_middle"].sources[0])
-voff = bridge(top, rails["rail_middle"].drains[0], rails["rail_top"].sources[0])
+# VOFF
+voff = bridge(top, rails["rail_bottom"].drains[0], rails["rail_top"].sources[0])
 
 # VSW
 rail_top_drain = rails["rail_top"].drains[0]
@@ -216,36 +215,11 @@ top.via(rail_top_drain.center().x, vsw_y)
 top.wire("Metal2", rail_top_drain.center().x, vsw_y, pmos_track_x["VSW"], vsw_y)
 wire_to("VSW", vsw_y, pmos_span)
 rail_row_top = max(device.channel.top for device in rails.values())
-
-# CORE RESISTOR
-
-# The string runs right to left: degeneration on the top head of the rightmost segment, each
-# joint on the other side from the last, and VSS on the free head of the leftmost one.
 second_strip = rail_row_top + TAP_CLEAR
-segments = units("core_resistor")
-resistor_entry = SIZES["core_resistor"]
-if resistor_entry["kind"] != "rppd":
-    raise ValueError("core_resistor: the layout draws rppd segments")
-segment_cell = pcell(layout, "rppd", w=um(resistor_entry["width_um"]), l=um(resistor_entry["length_um"]))
-segment_y = second_strip + TAP + SEGMENT_CLEAR
-segment_left = pmos_left - segment_cell.dbbox().left
-segment_pitch = segment_cell.dbbox().width() + SEGMENT_SPACE
-resistor = [top.place(segment_cell, segment_left + index * segment_pitch, segment_y) for index in range(segments + 2)]
-heads = [sorted(device.boxes("Metal1"), key=lambda item: item.bottom)[:2] for device in resistor]
-real_heads = heads[1:-1]
-
-# joints
-for joint in range(segments - 1):
-    right = segments - 1 - joint
-    side = 0 if joint % 2 == 0 else 1
-    bridge(top, real_heads[right - 1][side], real_heads[right][side], height=real_heads[right][side].height())
-degeneration_head = real_heads[-1][1]
-vss_side = 1 if segments % 2 == 0 else 0
-third_strip = max(head.top for pair in heads for head in pair) + SEGMENT_CLEAR - 0.43
 
 # PMOS BLOCK RIGHT EDGE
 
-block_right = max(pmos_track_x[PMOS_TRACKS[-1]] + 0.5, kick_x + 0.5, resistor[-1].bbox.right + 0.5,
+block_right = max(pmos_track_x[PMOS_TRACKS[-1]] + 0.5, kick_x + 0.5,
                   max(device.channel.right for device in rails.values()) + 0.8)
 core_bus_left = block_right
 
@@ -267,16 +241,18 @@ pull_bar = pull.gate_bar()
 for device in (sense, pull):
     stub(top, device.sources[0], floor - 0.1)
 
-# kick and nbias
+# kick and degeneration
 sense_drain = sense.drains[0]
 kick_column = sense_drain.center().x
 top.box("Metal1", kick_column - 0.145, sense_drain.bottom, kick_column + 0.145, max(pull_bar.top, kick_y + 0.2))
 top.box("Metal1", sense_drain.left, pull_bar.bottom, pull_bar.right, pull_bar.top)
 if sense_drain.center().x - sense_bar.center().x < 0.145 + 0.15 + 0.25 and abs(kick_y - sense_bar.center().y) < 0.5:
-    raise RuntimeError("the kick via on startup_sense's drain meets the nbias wire to its gate")
+    raise RuntimeError("the kick via on startup_sense's drain meets the degeneration wire to its gate")
 top.via(sense_drain.center().x, kick_y, "Metal1", "Metal3", along="x")
 top.via(sense_bar.center().x, sense_bar.center().y, along="x")
-top.wire("Metal2", core_gate_x, sense_bar.center().y, sense_bar.center().x, sense_bar.center().y)
+top.wire("Metal2", degeneration_x, sense_bar.center().y, sense_bar.center().x, sense_bar.center().y)
+core_span = {}
+wire_to("degeneration", sense_bar.center().y, core_span)
 startup_top = max(pull_bar.top, sense_bar.top, kick_y + 0.2)
 
 
@@ -284,8 +260,7 @@ startup_top = max(pull_bar.top, sense_bar.top, kick_y + 0.2)
 core = stack(top, [core_cell] * len(core_order), core_left, startup_top + GAP + 0.3, spacing(core_cell))
 core_right = max([device.channel.right for device in core] + [pull.channel.right])
 pbias_x = core_right + TRACK
-core_span = {}
-core_bars = []
+nbias_ys = []
 for name, device in zip(core_order, core):
     source, drain = device.sources[0], device.drains[0]
     bar = device.gate_bar()
@@ -293,12 +268,19 @@ for name, device in zip(core_order, core):
         device.strap(bar, [source, drain])
         reach(top, source, core_bus_left + TAP / 2)
         continue
-    core_bars.append(bar)
-    top.via(bar.center().x, bar.center().y, along="x" if device.turned else "y")
     if name == "core_n":
-        device.strap(bar, [drain])
         reach(top, source, core_bus_left + TAP / 2)
+        reach(top, drain, core_gate_x)
+        top.via(core_gate_x, drain.center().y, along="x")
+        nbias_ys.append(drain.center().y)
+        # The bar sits under the nbias gate line, so it leaves on Metal1 for the degeneration track.
+        y = bar.center().y
+        top.wire("Metal1", degeneration_x, y, bar.center().x, y)
+        top.via(degeneration_x, y, along="x")
+        wire_to("degeneration", y, core_span)
         continue
+    top.via(bar.center().x, bar.center().y, along="x" if device.turned else "y")
+    nbias_ys.append(bar.center().y)
     reach(top, source, degeneration_x)
     top.via(degeneration_x, source.center().y, along="x")
     wire_to("degeneration", source.center().y, core_span)
@@ -312,7 +294,35 @@ pull_drain = pull.drains[0]
 reach(top, pull_drain, pbias_x)
 top.via(pbias_x, pull_drain.center().y, along="x")
 wire_to("pbias", pull_drain.center().y, core_span)
-core_gate = (min(sense_bar.center().y, core_bars[0].center().y), core_bars[-1].center().y)
+core_gate = (min(nbias_ys), max(nbias_ys))
+
+# CORE RESISTOR
+
+# The string stands right of the core pair and runs left to right: degeneration on the top head
+# of the leftmost segment, each joint on the other side from the last, and VSS on the free head
+# of the rightmost one.
+segments = units("core_resistor")
+resistor_entry = SIZES["core_resistor"]
+if resistor_entry["kind"] != "rppd":
+    raise ValueError("core_resistor: the layout draws rppd segments")
+segment_cell = pcell(layout, "rppd", w=um(resistor_entry["width_um"]), l=um(resistor_entry["length_um"]))
+segment_frame = segment_cell.dbbox()
+resistor_left = pbias_x + 0.5
+segment_x = resistor_left - segment_frame.left
+segment_y = floor + SEGMENT_CLEAR
+segment_pitch = segment_frame.width() + SEGMENT_SPACE
+resistor = [top.place(segment_cell, segment_x + index * segment_pitch, segment_y) for index in range(segments + 2)]
+heads = [sorted(device.boxes("Metal1"), key=lambda item: item.bottom)[:2] for device in resistor]
+real_heads = heads[1:-1]
+
+# joints
+for joint in range(segments - 1):
+    side = joint % 2
+    bridge(top, real_heads[joint][side], real_heads[joint + 1][side], height=real_heads[joint][side].height())
+degeneration_head = real_heads[0][1]
+vss_side = 1 if segments % 2 == 0 else 0
+resistor_right = resistor[-1].bbox.right + 0.5
+top_strip = max(max(head.top for pair in heads for head in pair) + SEGMENT_CLEAR - 0.43, core_top + TAP_CLEAR)
 
 # LANES BETWEEN THE BLOCKS
 
@@ -334,6 +344,9 @@ nmos_gate = (min(nmos_gate[0], sink_y), max(nmos_gate[1], sink_y))
 top.via(core_gate_x, nbias_y, "Metal2", "Metal3")
 top.wire("Metal3", pmos_track_x["nbias"], nbias_y, core_gate_x, nbias_y)
 core_gate = (min(core_gate[0], nbias_y), max(core_gate[1], nbias_y))
+# M2.b: the nbias gate line ends 0.21 um above the degeneration wire to startup_sense.
+if core_gate[0] - sense_bar.center().y < 0.30 + 0.21:
+    raise RuntimeError("the nbias gate line reaches down to the degeneration wire of startup_sense")
 
 # pbias
 top.via(pmos_gate_x, pbias_y, "Metal2", "Metal3")
@@ -367,10 +380,10 @@ top.box("NWell", pmos_bus_left - 0.24, min(pmos_well.bottom, pmos_bus_bottom - 0
 
 # TAPS
 
-cell_top = max(nmos[-1].channel.top, core_top, third_strip) + TAP_CLEAR
+cell_top = max(nmos[-1].channel.top + TAP_CLEAR, top_strip + TAP)
 # ties of the PMOS block
 strips = []
-for bottom in (strip_bottom, second_strip, third_strip):
+for bottom in (strip_bottom, second_strip):
     strips.append(abutting_tie(top, "ptap1", pmos_bus_left, bottom, core_bus_left, bottom + TAP, ("right",)))
 
 # column ties, standing on the bottom rail
@@ -379,16 +392,20 @@ core_bus = abutting_tie(top, "ptap1", core_bus_left, floor, core_bus_left + TAP,
 for strip in strips:
     top.box("Metal1", strip.right - 0.3, strip.bottom, core_bus.left + 0.3, strip.top)
 
+# tie over the core pair and the resistor
+resistor_tie = abutting_tie(top, "ptap1", core_bus_left + TAP, top_strip, resistor_right, top_strip + TAP, ("left",))
+top.box("Metal1", core_bus.right - 0.3, resistor_tie.bottom, resistor_tie.left + 0.3, resistor_tie.top)
+
 # sources and dummy segments to VSS
 stub(top, rails["rail_bottom"].sources[0], strips[0].top - 0.1)
 for pair in (heads[0], heads[-1]):
-    top.box("Metal1", pair[0].left, strips[1].top - 0.1, pair[0].right, pair[0].top)
-    top.box("Metal1", pair[1].left, pair[1].bottom, pair[1].right, strips[2].bottom + 0.1)
-vss_head = real_heads[0][vss_side]
+    top.box("Metal1", pair[0].left, floor - 0.1, pair[0].right, pair[0].top)
+    top.box("Metal1", pair[1].left, pair[1].bottom, pair[1].right, resistor_tie.bottom + 0.1)
+vss_head = real_heads[-1][vss_side]
 if vss_side == 0:
-    top.box("Metal1", vss_head.left, strips[1].top - 0.1, vss_head.right, vss_head.top)
+    top.box("Metal1", vss_head.left, floor - 0.1, vss_head.right, vss_head.top)
 else:
-    top.box("Metal1", vss_head.left, vss_head.bottom, vss_head.right, strips[2].bottom + 0.1)
+    top.box("Metal1", vss_head.left, vss_head.bottom, vss_head.right, resistor_tie.bottom + 0.1)
 
 # CAPACITORS
 
@@ -441,7 +458,7 @@ top.box("TopMetal1", rail_metal6.right - 1.0, tab_y - DROP, vsw_drop_x + DROP, t
 
 # BOTTOM RAIL
 
-cell_right = max(top.cell.dbbox().right, pbias_x + 0.5)
+cell_right = max(top.cell.dbbox().right, resistor_right)
 rail_metal = tie(top, "ptap1", 0.0, 0.0, cell_right, floor)
 for bus in (nmos_bus, core_bus):
     top.box("Metal1", bus.left, rail_metal.center().y, bus.right, bus.bottom + 0.3)

@@ -30,6 +30,8 @@ CAP_SPACE = 1.0
 TOP_SPACE = 1.8
 # Taps stay this far from a transistor's channel, clear of its ThickGateOx.
 TAP_CLEAR = 1.1
+# m10r's fingers are dealt over this many rows, which then fit under C_B.
+REPLICA_ROWS = 3
 
 LONG_DRAIN = {"m5": "mid_in", "m9": "mid_out", "m7": "vb"}
 CASCODE_SOURCE = {"m6": "mid_in", "m8": "mid_out"}
@@ -86,9 +88,9 @@ def units(name):
     return SIZES[name]["units"]
 
 
-def transistor(name, single=True):
+def transistor(name):
     kind, width, length, fingers = size(name)
-    if single and fingers != 1:
+    if fingers != 1:
         raise ValueError(f"{name}: the layout wires one finger, the sizes ask for {fingers}")
     if name not in cells:
         model = {"nmos": "nmosHV", "pmos": "pmosHV"}[kind]
@@ -101,26 +103,26 @@ def capacitor(name):
     return pcell(layout, "cmim", w=um(width), l=um(length))
 
 
-# GATE BIAS REPLICA
+def resistor(name):
+    kind, width, length, _ = size(name)
+    return pcell(layout, kind, w=um(width), l=um(length))
 
-m10r = row(top, [transistor("m10r", single=False)], EDGE + 1.2, 1.0, GAP)[0]
-replica_bar = m10r.gate_bar("bottom")
-for drain in m10r.drains:
-    stub(top, drain, replica_bar.center().y)
-spine_bottom = m10r.channel.top + CLEAR
+
+# SPINE
+
+# The VSS spine runs along the bottom edge; the caps and the LX and IWIN drops end on it.
+spine_bottom = 0.0
 spine_top = spine_bottom + TAP
-for source in m10r.sources:
-    stub(top, source, spine_bottom + TAP / 2)
+spine_y = spine_bottom + TAP / 2
 
 # BIAS RESISTOR
 
 # rb_1 is the rightmost segment with vb on its upper head; the string zigzags to the left.
 segments = units("rb")
-_, rb_width, rb_length, _ = size("rb")
-rb_cell = pcell(layout, "rhigh", w=um(rb_width), l=um(rb_length))
+rb_cell = resistor("rb")
 resistors = [top.place(rb_cell, EDGE + 1.0 + (segments - 1 - index) * SEGMENT_PITCH, spine_top + 1.8)
              for index in range(segments)]
-heads = [resistor.boxes("Metal1")[:2] for resistor in resistors]
+heads = [segment.boxes("Metal1")[:2] for segment in resistors]
 for index in range(segments - 1):
     end = index % 2
     bridge(top, heads[index + 1][end], heads[index][end], height=heads[index][end].height())
@@ -135,11 +137,46 @@ cdetec_cell = capacitor("cdetec")
 cdetec_left = drop_x + 0.35 + CAP_SPACE - cdetec_cell.dbbox().left
 delay_cell = capacitor("delay_cap")
 
-# C_B hangs left of the bias resistor, its top plate TOP_SPACE clear of the VDETEC drop,
-# so that the cell grows only by the part of it that the resistor column cannot hold.
+# C_B hangs left of the bias resistor over the replica's rows, its top plate TOP_SPACE clear
+# of the VDETEC drop.
 cb_cell = capacitor("cb")
 cb_left = drop_x - 0.82 - TOP_SPACE - largest(cb_cell, "TopMetal1").right
-cell_left = cb_left + cb_cell.dbbox().left
+
+# GATE BIAS REPLICA
+
+# m10r stands under C_B in rows of whole fingers, right-aligned on the replica trunk. Each row's
+# sources rise to a ptap strip above it and its drains fall to its gate bar; a Metal1 strap at
+# the left joins the strips to the spine.
+_, replica_width, replica_length, replica_fingers = size("m10r")
+shares = [replica_fingers // REPLICA_ROWS + (index < replica_fingers % REPLICA_ROWS) for index in range(REPLICA_ROWS)]
+replica_x = EDGE / 2 + 0.2
+replica = []
+replica_bars = []
+y = spine_top + TAP_CLEAR
+for share in shares:
+    cell = pcell(layout, "nmosHV", w=um(round(replica_width * share / replica_fingers, 3)), l=um(replica_length),
+                 ng=str(share))
+    device = row(top, [cell], replica_x - 0.65 - active(cell).width(), y, GAP)[0]
+    # With an odd number of fingers the last drain lies beyond the gate bar, so the bar runs on
+    # under it to the trunk.
+    bar = device.gate_bar("bottom")
+    bar = top.box("Metal1", bar.left, bar.bottom, replica_x + 0.15, bar.top)
+    for drain in device.drains:
+        stub(top, drain, bar.center().y)
+    top.via(replica_x, bar.center().y, along="x")
+    replica.append(device)
+    replica_bars.append(bar)
+    y = device.channel.top + CLEAR + TAP + TAP_CLEAR
+
+replica_vss_x = min(device.channel.left for device in replica) - 0.6
+replica_taps = []
+for device in replica:
+    strip_bottom = device.channel.top + CLEAR
+    replica_taps.append(tie(top, "ptap1", replica_vss_x - 0.3, strip_bottom, device.channel.right, strip_bottom + TAP))
+    for source in device.sources:
+        stub(top, source, strip_bottom + TAP / 2)
+top.wire("Metal1", replica_vss_x, spine_y, replica_vss_x, replica_taps[-1].center().y, 0.4)
+cell_left = min(cb_left + cb_cell.dbbox().left, replica_vss_x - 0.5)
 
 # DETECTOR INPUT
 
@@ -148,22 +185,35 @@ ring_bottom = spine_top + 0.8
 input_sheet = Sheet(layout, layout.create_cell("detector_input"), origin=(ring_left, ring_bottom))
 input_cells = [transistor(name) for name in ("m10", "m12", "m11", "m13")]
 row_top = ring_bottom + RING + CLEAR + max(active(cell).height() for cell in input_cells)
-m10, m12, m11, m13 = inputs = row(input_sheet, input_cells, ring_left + RING + CLEAR, row_top, GAP, align="top")
+m10 = row(input_sheet, input_cells[:1], ring_left + RING + CLEAR, row_top, GAP, align="top")[0]
+
+# rd lies on its side right of M10, its body level with the tops of the channels.
+if units("rd") != 1:
+    raise ValueError(f"rd: the layout draws one segment, the sizes ask for {units('rd')}")
+_, rd_width, _, _ = size("rd")
+rd_cell = resistor("rd")
+rd_outline = pya.DTrans(1, False, 0, 0) * rd_cell.dbbox()
+rd = input_sheet.place(rd_cell, m10.channel.right + GAP - rd_outline.left, row_top - rd_width, quarters=1)
+m12, m11, m13 = row(input_sheet, input_cells[1:], rd.bbox.right + GAP, row_top, GAP, align="top")
+inputs = [m10, m12, m11, m13]
 
 vb_bar = m10.gate_bar()
 switch_bars = {"m12": m12.gate_bar(), "m11": m11.gate_bar(), "m13": m13.gate_bar()}
 
-# m10 VDETEC|s, m12 s|switch_mid, m11 switch_mid|LX, m13 s|VSS
-m10_vdetec, m10_s = outer_strips(m10)
+# m10 VDETEC|s10, rd s10|s, m12 s|switch_mid, m11 switch_mid|LX, m13 s|VSS
+m10_vdetec, m10_s10 = outer_strips(m10)
+# Device.boxes sorts in the PCell's own frame, which the quarter turn reverses.
+rd_s10, rd_s = sorted(rd.boxes("Metal1"), key=lambda head: head.left)
 m12_s, m12_mid = outer_strips(m12)
 m11_mid, m11_lx = outer_strips(m11)
 m13_s, m13_vss = outer_strips(m13)
-bridge(input_sheet, m10_s, m12_s)
+bridge(input_sheet, m10_s10, rd_s10)
+bridge(input_sheet, rd_s, m12_s)
 bridge(input_sheet, m12_mid, m11_mid)
 s_y = min(device.channel.bottom for device in inputs) - 0.55
-stub(input_sheet, m10_s, s_y)
+stub(input_sheet, m12_s, s_y)
 stub(input_sheet, m13_s, s_y)
-input_sheet.box("Metal1", m10_s.left, s_y - 0.15, m13_s.right, s_y + 0.15)
+input_sheet.box("Metal1", m12_s.left, s_y - 0.15, m13_s.right, s_y + 0.15)
 
 inner = pya.DBox(m10.channel.left - CLEAR, ring_bottom + RING, m13.channel.right + CLEAR, row_top + 1.2)
 outline = inner.enlarged(RING, RING)
@@ -261,12 +311,9 @@ top.via(vb_head.center().x, vb_head.center().y, "Metal1", "Metal3", along="x")
 top.path("Metal3", [(vb_head.center().x, vb_head.center().y), (vb_head.center().x, vb_y), (vb_stack_x, vb_y)])
 top.wire("Metal3", m10_gate_x, vb_bar.center().y, m10_gate_x, vb_y)
 
-replica_x = EDGE / 2 + 0.2
-top.box("Metal1", replica_x - 0.15, replica_bar.bottom, replica_bar.left, replica_bar.top)
-top.via(replica_x, replica_bar.center().y, along="x")
 top.via(replica_head.center().x, replica_head.center().y, along="x")
 top.path("Metal2", [(replica_head.center().x, replica_head.center().y), (replica_x, replica_head.center().y),
-                    (replica_x, replica_bar.center().y)])
+                    (replica_x, replica_bars[0].center().y)])
 
 # VDETEC
 
@@ -306,7 +353,6 @@ delay_drop_x = delay_left + delay_cell.dbbox().center().x
 
 # The NMOS row takes VSS from the spine. Its tracks start above the switch exits, which
 # run on Metal2 too.
-spine_y = spine_bottom + TAP / 2
 n_row = {n_name: row(top, [transistor(n_name)], left, spine_top + CLEAR, GAP)[0]
          for (_, n_name), left in zip(ONE_SHOT, stage_x)}
 track_nets = {net for nets in TERMINALS.values() for net in nets} - LOCAL_NETS
@@ -314,7 +360,7 @@ oneshot_track_bottom = max(max(device.channel.top for device in n_row.values()) 
 p_bottom = oneshot_track_bottom + (len(track_nets) - 1) * PITCH + 1.0
 p_row = {p_name: row(top, [transistor(p_name)], left, p_bottom, GAP)[0] for (p_name, _), left in zip(ONE_SHOT, stage_x)}
 
-width = max(max(oneshot_right, m10r.channel.right) + 1.2, delay_left + delay_cell.dbbox().right + 0.3)
+width = max(oneshot_right + 1.2, delay_left + delay_cell.dbbox().right + 0.3)
 strap_x = width - 0.4
 
 pins = [(net, point(x), "end") for net, x in riser_x.items()]
@@ -347,7 +393,7 @@ for net, x in riser_x.items():
 # LX
 
 top.via(m11_lx.center().x, m11_lx.center().y)
-lx_bottom = replica_bar.bottom
+lx_bottom = spine_bottom
 top.wire("Metal2", m11_lx.center().x, m11_lx.center().y, m11_lx.center().x, lx_bottom)
 
 # IWIN
@@ -361,12 +407,12 @@ top.wire("Metal2", iwin_x, iwin.center().y, iwin_x, lx_bottom)
 # WELLS, IMPLANTS AND RAILS
 
 # One ThickGateOx and one pSD box per group merge the PCells' own, whatever their spacing.
-for group in ([m10r], inputs, list(n_row.values()), list(p_row.values()), cascode, column):
+for group in (inputs, list(n_row.values()), list(p_row.values()), cascode, column):
     cover(top, "ThickGateOx", group)
 for group in (cascode, column, list(p_row.values())):
     cover(top, "pSD", group)
 
-rail_bottom = max(column_top + TAP_CLEAR + 0.1, p_vdd.top + 0.6, vb_head.top + 1.0)
+rail_bottom = max(column_top + TAP_CLEAR + 0.1, p_vdd.top + 0.6, vb_head.top + 1.0, replica_taps[-1].top + TAP_CLEAR)
 rail_metal = tie(top, "ntap1", cell_left, rail_bottom, width, rail_bottom + TAP)
 spine_metal = tie(top, "ptap1", cell_left, spine_bottom, width, spine_top)
 top.wire("Metal1", bus_x, vdd_line.center().y, bus_x, rail_metal.center().y, 0.4)
@@ -381,7 +427,7 @@ top.box("NWell", mirror_well.right - 0.1, max(mirror_well.bottom, oneshot_well.b
 
 # C_DETEC
 
-cdetec = top.place(cdetec_cell, cdetec_left, replica_bar.bottom - cdetec_cell.dbbox().bottom)
+cdetec = top.place(cdetec_cell, cdetec_left, spine_bottom - cdetec_cell.dbbox().bottom)
 cdetec_plate = cdetec.boxes("Metal5")[0]
 cdetec_top_plate = cdetec.boxes("TopMetal1")[0]
 vdetec_drop = top.place(pcell(layout, "via_stack", b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2),
@@ -398,7 +444,7 @@ top.box("Metal5", vdd_drop_x - 1.0, cdetec_plate.top - 0.5, vdd_drop_x + 1.0, ra
 
 # C_B
 
-cb = top.place(cb_cell, cb_left, replica_bar.bottom - cb_cell.dbbox().bottom)
+cb = top.place(cb_cell, cb_left, spine_bottom - cb_cell.dbbox().bottom)
 cb_plate = cb.boxes("Metal5")[0]
 cb_top_plate = cb.boxes("TopMetal1")[0]
 
@@ -412,8 +458,6 @@ top.path("Metal3", [(vb_drop_x, vb_drop_y), (vb_head.center().x, vb_drop_y), (vb
 
 # VSS
 cb_vss_x = cb_plate.left + 1.0
-if cb_vss_x + 1.0 > replica_x:
-    raise RuntimeError("C_B is too narrow for its VSS drop to clear the replica route")
 top.place(pcell(layout, "via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns=3, vn_rows=3),
           cb_vss_x, spine_metal.center().y)
 

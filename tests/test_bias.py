@@ -139,8 +139,8 @@ def test_mismatch_scales_with_the_coefficients(tables, built, committed, models,
 
 # REFERENCE CORE
 
-def test_core_solves_the_wide_branch(tables, built, models):
-    nmos = tables["tt"].nmos
+def test_core_holds_the_threshold_over_the_resistor(tables, built, models):
+    nmos, pmos = tables["tt"].nmos, tables["tt"].pmos
     bias_sizes = built[0]
     resistance = bias.string_resistance(models.resistors["tt"], bias_sizes["core_resistor"], 27.0)
     found = bias.core(tables["tt"], bias_sizes, 3.3, resistance)
@@ -149,8 +149,22 @@ def test_core_solves_the_wide_branch(tables, built, models):
     wide = value(nmos, bias_sizes["core_n_wide"], "id", found["nbias"] - found["degeneration"],
                  3.3 - found["pbias_vsg"] - found["degeneration"], found["degeneration"])
     assert wide == pytest.approx(current, rel=1e-6)
-    assert found["nbias"] == pytest.approx(diode_vgs(nmos, bias_sizes["core_n"], found["narrow"]), abs=1e-6)
+    narrow = value(nmos, bias_sizes["core_n"], "id", found["degeneration"], found["nbias"], 0.0)
+    assert narrow == pytest.approx(found["narrow"], rel=1e-6)
+    copied = value(pmos, bias_sizes["core_p"], "id", found["pbias_vsg"], 3.3 - found["nbias"], 0.0)
+    assert copied == pytest.approx(found["narrow"], rel=1e-6)
     assert found["narrow"] == pytest.approx(current, rel=0.05)
+
+
+def test_core_current_falls_when_hot(built, models):
+    # core_n's V_GS falls by about 1 mV/K, so the current does too, unlike a beta multiplier's.
+    bias_sizes = built[0]
+    cold = {name: lookup.load_corner(TABLES, name) for name in ("ss_cold", "ss_hot")}
+    found = {name: bias.core(cold[name], bias_sizes, CORNERS[name].vdd,
+                             bias.string_resistance(models.resistors[name], bias_sizes["core_resistor"],
+                                                    CORNERS[name].temp))["reference"]
+             for name in cold}
+    assert found["ss_cold"] > 1.2 * found["ss_hot"]
 
 
 def test_reference_output_is_the_spare_current(tables, built, models, predicted):
@@ -160,7 +174,7 @@ def test_reference_output_is_the_spare_current(tables, built, models, predicted)
     assert found * 1e9 == pytest.approx(predicted["tt"]["spare_na"], rel=1e-9)
 
 
-@pytest.mark.parametrize("resistance", [0.0, 1e9])
+@pytest.mark.parametrize("resistance", [1e3, 1e9])
 def test_core_without_working_point_fails(tables, built, resistance):
     with pytest.raises(SizingError, match="no working point"):
         bias.core(tables["tt"], built[0], 3.3, resistance)
@@ -177,9 +191,8 @@ def test_rail_stack_carries_the_current_in_each_diode(tables, built):
     nmos = tables["tt"].nmos
     bias_sizes = built[0]
     off, vsw = bias.rail_stack(tables["tt"], bias_sizes, 1e-6)
-    low = diode_vgs(nmos, bias_sizes["rail_bottom"], 1e-6)
-    assert 0 < low < off < vsw
-    for name, bottom, top in (("rail_bottom", 0.0, low), ("rail_middle", low, off), ("rail_top", off, vsw)):
+    assert 0 < off < vsw
+    for name, bottom, top in (("rail_bottom", 0.0, off), ("rail_top", off, vsw)):
         current = value(nmos, bias_sizes[name], "id", top - bottom, top - bottom, bottom)
         assert current == pytest.approx(1e-6, rel=1e-5), name
 

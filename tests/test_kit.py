@@ -146,7 +146,7 @@ def test_resistance_sigma_by_hand():
 
 def test_locked_corners_span_the_res_sections():
     assert {(corner.res, corner.temp) for corner in CORNERS.values()} == {
-        ("typ", 27.0), ("wcs", 125.0), ("bcs", -40.0)}
+        ("typ", 27.0), ("wcs", 125.0), ("bcs", -40.0), ("wcs", -40.0), ("bcs", 125.0)}
 
 
 @pytest.mark.parametrize("name", sorted(CORNERS))

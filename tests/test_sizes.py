@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from azuvane import size
+from azuvane.sizing.detector import Problem
 from azuvane.sizing.sizes import BIAS, DETECTOR, SizesError, read
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -159,3 +160,43 @@ def test_size_with_target_above_limit_exits_one(tmp_path, capsys):
     assert out.startswith("size: error:")
     assert "off-state target" in out
     assert not (tmp_path / "sizing").exists()
+
+
+# LISTED LIMITS
+
+def problem(key):
+    return Problem(f"a figure is past its limit at {key}", key)
+
+
+def test_listed_limits_read_from_pending(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("deadtime:spec:area  not laid out\nazuvane:miss:limit.range_top_ratio@ff_hot  too short\n")
+    assert size.listed_limits(pending) == {"range_top_ratio@ff_hot"}
+
+
+def test_listed_limits_without_pending_fail(tmp_path):
+    with pytest.raises(OSError, match="no pending list"):
+        size.listed_limits(tmp_path / "pending")
+
+
+def test_every_miss_listed_stands():
+    lines, standing = size.judged([problem("range_top_ratio@ff_hot")], {"range_top_ratio@ff_hot"}, "pending")
+    assert standing
+    assert lines == ["size: MISS a figure is past its limit at range_top_ratio@ff_hot "
+                     "(listed as azuvane:miss:limit.range_top_ratio@ff_hot in pending)"]
+
+
+@pytest.mark.parametrize("missed, listed", [
+    (["range_top_ratio@ff_hot", "idd_ua@tt"], {"range_top_ratio@ff_hot"}),
+    (["idd_ua@tt", "range_top_ratio@ff_hot"], {"range_top_ratio@ff_hot"}),
+    ([], {"range_top_ratio@ff_hot"}),
+])
+def test_unlisted_miss_or_stale_row_fails(missed, listed):
+    lines, standing = size.judged([problem(key) for key in missed], listed, "pending")
+    assert not standing
+    assert any("not listed" in line or "is met, so remove it" in line for line in lines)
+
+
+def test_problem_without_key_never_stands():
+    lines, standing = size.judged(["a limit with no key"], set(), "pending")
+    assert not standing

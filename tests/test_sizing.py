@@ -145,12 +145,26 @@ def test_m10_source_and_current_at_deep_clamp(tt_tables, built_sizes):
     current, source = detector.m10_current(tt_tables, built_sizes, 0.4, -0.9, 2.3, 3.3)
     assert -0.9 < source < 0.0
 
+    # M10's own source sits on R_D above S.
     m10 = built_sizes["m10"]
+    top = source + current * detector.resistance(tt_tables.passives, built_sizes["rd"])
     table_a = tt_tables.nmos.value(
-        "id", 0.4 - source, 2.3 - source, source,
+        "id", 0.4 - top, 2.3 - top, top,
         m10["width_um"] * m10["units"], m10["length_um"], m10["fingers"] * m10["units"],
     )
-    assert current == pytest.approx(table_a, rel=1e-9)
+    assert current == pytest.approx(table_a, rel=1e-6)
+
+
+def test_degeneration_lowers_m10_current(tt_tables, built_sizes):
+    current, top = detector.m10_drain(tt_tables, built_sizes, 0.4, 2.3, -0.6)
+    shorted = dict(built_sizes)
+    shorted["rd"] = dict(built_sizes["rd"], length_um=1.0)
+    less_degenerated, _ = detector.m10_drain(tt_tables, shorted, 0.4, 2.3, -0.6)
+    m10 = built_sizes["m10"]
+    bare = tt_tables.nmos.value("id", 1.0, 2.9, -0.6, m10["width_um"], m10["length_um"], m10["fingers"])
+    assert current < less_degenerated < bare
+    assert top - (-0.6) == pytest.approx(current * detector.resistance(tt_tables.passives, built_sizes["rd"]),
+                                         rel=1e-9)
 
 
 def test_m10_current_falls_as_lx_rises(tt_tables, built_sizes):
@@ -169,3 +183,9 @@ def test_off_state_current_matches_ngspice(tt_tables, built_sizes, committed, tt
     # The prediction takes S at 0 V with the window closed.
     assert abs(direct["source_mv"]) < 1.0
     assert figures["m10_off_na"] == pytest.approx(direct["m10_ids_na"], rel=0.1)
+
+
+def test_over_limits_keys_each_miss_by_figure_and_case():
+    found = {"tt@0.1A": {"balance_ns": 16.0}, "ss_hot@0.1A": {"balance_ns": 17.0}}
+    problems = detector.over_limits(found, (("balance_ns", "max", 15.0, "the balance"),))
+    assert [problem.key for problem in problems] == ["balance_ns@ss_hot@0.1A"]

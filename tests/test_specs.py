@@ -35,9 +35,9 @@ def test_committed_specs_load():
 BROKEN = [
     ("detector.toml", "window_ns = 60.0", "window_ns = 60.0\nwindow_us = 0.06", "unknown key window_us"),
     ("detector.toml", "window_ns = 60.0", "", "missing key window_ns"),
-    ("detector.toml", "m9_na = 50.0", 'm9_na = "50"', "is not a number"),
-    ("detector.toml", "m9_na = 50.0", "m9_na = -50.0", "must be positive"),
-    ("detector.toml", "m9_na = 50.0", "m9_na = 50.0\nbias_na = 1000.0", "unknown key bias_na"),
+    ("detector.toml", "m9_na = 53.0", 'm9_na = "53"', "is not a number"),
+    ("detector.toml", "m9_na = 53.0", "m9_na = -53.0", "must be positive"),
+    ("detector.toml", "m9_na = 53.0", "m9_na = 53.0\nbias_na = 1000.0", "unknown key bias_na"),
     ("operating_point.toml", "iloads_a = [0.1, 0.6]", "iloads_a = []", "iloads_a"),
     ("operating_point.toml", "units = 1\n", "units = 1.5\n", "is not a count"),
     ("operating_point.toml", "fingers = 1000\n", "fingers = 0\n", "is not a count"),

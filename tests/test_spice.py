@@ -31,7 +31,7 @@ def write(tmp_path, text):
 
 def test_locked_corners_read():
     found = corners(ROOT / "signoff" / "deadtime.limits.toml")
-    assert sorted(found) == ["ff_cold", "ss_hot", "tt"]
+    assert sorted(found) == ["ff_cold", "ff_hot", "ss_cold", "ss_hot", "tt"]
     assert found["ss_hot"] == Corner("ss_hot", "ss", 2.97, 125.0, "wcs", "wcs")
 
 

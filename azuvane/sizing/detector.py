@@ -41,6 +41,7 @@ FIXED = {
     "m8": mos("pmos", 4.0, 1.0),
     "m9": mos("pmos", 2.0, 8.0),
     "rb": mos("rhigh", 0.5, 25.0, units=4),
+    "rd": mos("rhigh", 0.5, 3.0),
     "m11": mos("nmos", 0.5, 0.5),
     "m12": mos("nmos", 0.5, 0.5),
     "m13": mos("nmos", 2.0, 0.5),
@@ -65,6 +66,8 @@ FIXED = {
 }
 M10_LENGTH_UM = 2.0
 REPLICA_FINGERS = 20
+# The tables hold fingers up to 10 um wide, so a wider replica takes more fingers.
+FINGER_LIMIT_UM = 10.0
 START = {"m10": 1.0, "m10r": 150.0}
 
 
@@ -178,6 +181,24 @@ def junction(nmos, size, level):
     return -value(nmos, size, "id", 0.0, 0.0, level)
 
 
+def m10_drain(tables, sizes, vb, vdetec, source):
+    """M10's drain current and its own source, which sits on R_D above S."""
+    nmos, m10 = tables.nmos, sizes["m10"]
+    r_d = resistance(tables.passives, sizes["rd"])
+    undegenerated = value(nmos, m10, "id", vb - source, vdetec - source, source)
+    # Below its threshold M10's current drops nothing across R_D that the table would resolve.
+    if undegenerated <= 0 or vb - source < 0.05:
+        return undegenerated, source
+
+    def residual(current):
+        top = source + current * r_d
+        return value(nmos, m10, "id", vb - top, vdetec - top, top) - current
+
+    # Past (V_B - S) / R_D the drop alone would turn M10 off, so no working point lies beyond.
+    current = brentq(residual, 0.0, min(undegenerated, (vb - source) / r_d), xtol=1e-13)
+    return current, source + current * r_d
+
+
 def m10_current(tables, sizes, vb, lx, vdetec, window):
     """M10's drain current with its source node S reached from Lx through M12 and M11, and S.
 
@@ -190,9 +211,9 @@ def m10_current(tables, sizes, vb, lx, vdetec, window):
     m13 = sizes["m13"]
 
     def into_source(source):
-        drain = value(nmos, m10, "id", vb - source, vdetec - source, source)
+        drain, top = m10_drain(tables, sizes, vb, vdetec, source)
         backwards = -nmos.junction(source, m13["width_um"], m13["length_um"], m13["fingers"])
-        return drain, drain + junction(nmos, m10, source) + junction(nmos, m12, source) + backwards
+        return drain, drain + junction(nmos, m10, top) + junction(nmos, m12, source) + backwards
 
     def residual(source):
         _, current = into_source(source)
@@ -208,7 +229,7 @@ def m10_current(tables, sizes, vb, lx, vdetec, window):
         return value(nmos, m11, "ich", window - lx, middle - lx, lx) - feed
 
     if lx >= 0:
-        return value(nmos, m10, "id", vb - lx, vdetec - lx, lx), lx
+        return m10_drain(tables, sizes, vb, vdetec, lx)[0], lx
     high = min(lx + 0.02, 0.0)
     while residual(high) < 0:
         if high == 0.0:
@@ -380,8 +401,10 @@ def evaluate(sizes, tables, corner, specs, iload, feed, supply=True):
 
     m10 = sizes["m10"]
     ratio = m10["width_um"] * m10["units"] / m10["length_um"]
-    vgs_clamp = vb - source
-    k_prime, vt = fit_square_law(tables, sizes, vgs_clamp, vdetec - source, source, specs.detector["fit_span_v"])
+    # The square law holds at M10's own terminals, with its source on R_D above S.
+    top = source + clamp_a * resistance(tables.passives, sizes["rd"])
+    vgs_clamp = vb - top
+    k_prime, vt = fit_square_law(tables, sizes, vgs_clamp, vdetec - top, top, specs.detector["fit_span_v"])
     edges = edge_charge(tables, sizes, vb, vdd, vclamp, vtail, vdetec, edge, feed["vsw"])
     open_s = timing["window_s"] - point["q2_delay_ns"] * 1e-9 - 2 * edge
     undershoot = undershoot_time(i_m9, period, k_prime, vt, ratio, vgs_clamp, tail_a, edges, open_s)
@@ -412,9 +435,10 @@ def evaluate(sizes, tables, corner, specs, iload, feed, supply=True):
         "m10_clamp_ua": clamp_a * 1e6,
         "m10_source_v": source,
         "i_in_na": chain["i_in"] * 1e9,
-        "m10_cgg_ff": value(tables.nmos, m10, "cgg", vgs_clamp, vdetec - source, source) * 1e15,
+        "m10_top_v": top,
+        "m10_cgg_ff": value(tables.nmos, m10, "cgg", vgs_clamp, vdetec - top, top) * 1e15,
         "m10_drop_v": vdd - vclamp,
-        "vb_kick_mv": (value(tables.nmos, m10, "cgg", vgs_clamp, vdetec - source, source) * (vdd - vclamp)
+        "vb_kick_mv": (value(tables.nmos, m10, "cgg", vgs_clamp, vdetec - top, top) * (vdd - vclamp)
                        / capacitance(tables.passives, sizes["cb"]) * 1e3),
         "m10_vgs_clamp_v": vgs_clamp,
         "k_prime_ua_per_v2": k_prime * 1e6,
@@ -438,10 +462,11 @@ def fit_check(sizes, tables, corner, specs, iload, feed):
     vb = gate_bias(tables, sizes, chain["gate"], vdd)["vb"]
     vclamp = clamp_voltage(tables, point, vdd, iload)
     table_a, source = m10_current(tables, sizes, vb, vclamp, vdetec, feed["vsw"])
-    k_prime, vt = fit_square_law(tables, sizes, vb - source, vdetec - source, source, specs.detector["fit_span_v"])
+    top = source + table_a * resistance(tables.passives, sizes["rd"])
+    k_prime, vt = fit_square_law(tables, sizes, vb - top, vdetec - top, top, specs.detector["fit_span_v"])
     m10 = sizes["m10"]
     ratio = m10["width_um"] * m10["units"] / m10["length_um"]
-    return k_prime * ratio * (vb - source - vt) ** 2 / 2, table_a
+    return k_prime * ratio * (vb - top - vt) ** 2 / 2, table_a
 
 
 # LIMITS
@@ -470,6 +495,15 @@ def limit_problems(predicted, detector):
     return over_limits(predicted, checks)
 
 
+class Problem(str):
+    """A limit missed, with the key that signoff/pending lists it under."""
+
+    def __new__(cls, text, key):
+        problem = super().__new__(cls, text)
+        problem.key = key
+        return problem
+
+
 def over_limits(predicted, checks):
     """Each (figure, sense, limit, words) against the worst case of the predictions."""
     problems = []
@@ -482,7 +516,7 @@ def over_limits(predicted, checks):
         over = values[case] > limit if sense == "max" else values[case] < limit
         if over:
             side = "above" if sense == "max" else "below"
-            problems.append(f"{words} is {values[case]:.4g} at {case}, {side} {limit:.4g}")
+            problems.append(Problem(f"{words} is {values[case]:.4g} at {case}, {side} {limit:.4g}", f"{figure}@{case}"))
     return problems
 
 
@@ -492,10 +526,14 @@ def rounded(width_um, step):
     return max(step, round(width_um / step) * step)
 
 
+def replica_fingers(width_um):
+    return max(REPLICA_FINGERS, math.ceil(width_um / FINGER_LIMIT_UM - 1e-9))
+
+
 def assemble(widths, cdetec_side, delay_side, cb_side):
     sizes = dict(FIXED)
-    sizes["m10"] = mos("nmos", widths["m10"], M10_LENGTH_UM)
-    sizes["m10r"] = mos("nmos", widths["m10r"], M10_LENGTH_UM, fingers=REPLICA_FINGERS)
+    sizes["m10"] = mos("nmos", widths["m10"], M10_LENGTH_UM, fingers=math.ceil(widths["m10"] / FINGER_LIMIT_UM - 1e-9))
+    sizes["m10r"] = mos("nmos", widths["m10r"], M10_LENGTH_UM, fingers=replica_fingers(widths["m10r"]))
     sizes["cdetec"] = mos("cmim", cdetec_side, cdetec_side)
     sizes["delay_cap"] = mos("cmim", delay_side, delay_side)
     sizes["cb"] = mos("cmim", cb_side, cb_side)
@@ -543,7 +581,7 @@ def size(tables_by_corner, corners, specs, feeds):
 
     widths = {
         "m10": rounded(widths["m10"], 0.01),
-        "m10r": rounded(widths["m10r"], 0.01 * REPLICA_FINGERS),
+        "m10r": rounded(widths["m10r"], 0.01 * replica_fingers(widths["m10r"])),
     }
     sizes = assemble(widths, rounded(cdetec_side, 0.01), rounded(delay_side, 0.01), rounded(cb_side, 0.01))
     predicted = {f"{name}@{iload}A": evaluate(sizes, tables_by_corner[name], corners[name], specs, iload,

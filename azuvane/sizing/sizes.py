@@ -98,7 +98,7 @@ def write(path, cells):
 # DETECTOR DEVICES
 DETECTOR = (
     "m5", "m6", "m7", "m8", "m9",
-    "m10r", "rb", "cb", "m10", "cdetec",
+    "m10r", "rb", "cb", "m10", "rd", "cdetec",
     "m11", "m12", "m13",
     "pwm_inverter_p", "pwm_inverter_n", "delay_p", "delay_n", "delay_cap",
     "expiry_p", "expiry_n", "nor_p_pwm", "nor_p_expired", "nor_n_pwm", "nor_n_expired",
@@ -111,7 +111,7 @@ BIAS = (
     "core_p", "core_p_diode", "core_n", "core_n_wide", "core_resistor",
     "startup_leak", "startup_sense", "startup_pull", "startup_cap",
     "sink_source", "sink_diode", "detector_sink", "window_sink", "spare_sink_1", "spare_sink_2",
-    "rail_source", "rail_top", "rail_middle", "rail_bottom", "rail_cap",
+    "rail_source", "rail_top", "rail_bottom", "rail_cap",
 )
 
 # DELAY GENERATOR DEVICES
