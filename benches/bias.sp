@@ -16,8 +16,15 @@ Vwindow iwin 0 1.5
 
 XDUT vdd vss idet iwin spare1 spare2 vsw voff bias
 
-* A reset after alterparam drops options given inside the control block, so reltol is a card.
+* The extracted netlist leaves each resistor body floating, and the new core's nbias floats
+* before the start-up acts, so the operating point needs a 1 TOhm shunt on every node as the
+* detector bench has. It carries under 4 pA.
+.options rshunt=1e12
+
+* A reset after alterparam drops options given inside the control block, so reltol and the
+* solver are cards.
 .options reltol=1e-4
+.options klu
 
 .control
 set num_threads=1

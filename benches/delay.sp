@@ -17,8 +17,10 @@ Cload vctrl 0 10f
 
 XDUT vdd vss pwm vpd vctrl delay_generator
 
-* A reset after alterparam drops options given inside the control block, so reltol is a card.
+* A reset after alterparam drops options given inside the control block, so reltol and the
+* solver are cards.
 .options reltol=1e-4
+.options klu
 
 .control
 set num_threads=1

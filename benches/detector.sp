@@ -57,8 +57,10 @@ XDUT vdd vss idet iwin vsw voff pwm lx vdetec detector
 * ngspice's transient fallback. A 1 TOhm shunt on every node settles it and carries under 4 pA.
 .options rshunt=1e12
 
-* A reset after alterparam drops options given inside the control block, so reltol is a card.
+* A reset after alterparam drops options given inside the control block, so reltol and the
+* solver are cards.
 .options reltol=1e-4
+.options klu
 
 .control
 set num_threads=1
@@ -93,12 +95,15 @@ set sample2 = "$&mark"
 let mark = mark + 3*period
 set sample5 = "$&mark"
 
+* The runs that integrate i(vhold) keep the 1 ns step cap. Shold settles the held v_detec in
+* 2 ps, and at longer steps the trapezoidal rule rings there by up to several fC a period.
+
 * WINDOW WITH LX HIGH
 alterparam vclamp = $vsupply
 alterparam vtail = $vsupply
 alterparam vdip = $vsupply
 reset
-tran 1n 2u
+tran 1n 2u 0 1n
 meas tran qnone integ i(vhold) from=1u to=2u
 meas tran ihigh avg i(vhold) from=$opena to=$openb
 * M12's gate swings on V_SW, so the window is timed at half of it.
@@ -116,7 +121,7 @@ alterparam vclamp = 0
 alterparam vtail = 0
 alterparam vdip = $vc
 reset
-tran 1n 2u
+tran 1n 2u 0 1n
 meas tran iground avg i(vhold) from=$opena to=$openb
 meas tran qground integ i(vhold) from=$sample1 to=$shut
 set qground = "$&qground"
@@ -134,7 +139,7 @@ echo "m10_off_pct = $&result"
 alterparam vclamp = $vt
 alterparam vtail = $vt
 reset
-tran 1n 2u
+tran 1n 2u 0 1n
 meas tran qtail integ i(vhold) from=$sample1 to=$shut
 let result = 100*($qground - qtail)/$qnone
 echo "tail_share_pct = $&result"
@@ -147,13 +152,13 @@ echo "tail_share_pct = $&result"
 alterparam vclamp = $vc
 alterparam tu = 3n
 reset
-tran 1n 2u
+tran 1n 2u 0 1n
 meas tran qshort integ i(vhold) from=1u to=2u
 set ta = 3e-9
 set qa = "$&qshort"
 alterparam tu = 12n
 reset
-tran 1n 2u
+tran 1n 2u 0 1n
 meas tran qlong integ i(vhold) from=1u to=2u
 set tb = 12e-9
 set qb = "$&qlong"
@@ -164,7 +169,7 @@ repeat 3
   set tc = "$&guess"
   alterparam tu = $tc
   reset
-  tran 1n 2u
+  tran 1n 2u 0 1n
   meas tran qc integ i(vhold) from=1u to=2u
   let same = qc * $qa
   if same gt 0
@@ -228,7 +233,7 @@ set dip = "$&dip"
 alterparam vclamp = $vdeep
 alterparam tu = $balance
 reset
-tran 1n 2u
+tran 1n 2u 0 20n
 let deep_vgs = v(xdut.shield) - v(lx)
 meas tran deep_gate max deep_vgs from=1u to=2u
 echo "m11_vgs_deep_v = $&deep_gate"
@@ -265,7 +270,7 @@ alterparam vclamp = $lxhigh
 alterparam vdip = $lxhigh
 alterparam vtail = 0.05
 reset
-tran 1n 2u
+tran 1n 2u 0 20n
 let g11d = abs(v(xdut.shield) - v(lx))
 let g11s = abs(v(xdut.shield) - v(xdut.switch_mid))
 let g12d = abs(v(xdut.window) - v(xdut.switch_mid))
@@ -293,12 +298,13 @@ alterparam vtail = $vt
 
 * SUPPLY STEP
 * v_detec runs free from 1 us at the balance, and VDD rises by 10 % from 3 us to 4 us.
-* The drift of the period before the step is taken out of the change across it.
+* The drift of the period before the step is taken out of the change across it. With a 20 ns
+* cap this run stopped once on a time step too small at v_detec, so it takes 5 ns.
 alterparam tu = $balance
 alterparam dstep = 0.1
 alterparam trelease = 1u
 reset
-tran 1n 6u
+tran 1n 6u 0 5n
 meas tran v1 find v(vdetec) at=$sample1
 meas tran v2 find v(vdetec) at=$sample2
 meas tran v5 find v(vdetec) at=$sample5

@@ -15,6 +15,7 @@ XBIAS vdd vss idet iwin spare spare vsw voff bias
 XDUT vdd vss idet iwin vsw voff pwm lx vdetec detector
 
 .options rshunt=1e12
+.options klu
 
 .control
 set num_threads=1
