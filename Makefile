@@ -1,6 +1,7 @@
 PYTHON ?= python3.11
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
+CORES ?= 8
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 VENV := .venv
@@ -17,7 +18,7 @@ define timed
 set -e; begin=$$(date +%s); echo "=== $(1)"; $(2); echo "=== $(1) took $$(( $$(date +%s) - begin )) s"
 endef
 
-.PHONY: all venvs tables sizing netlists layouts compare-schematic guard-ring test signoff check review clean
+.PHONY: all venvs tables sizing netlists layouts compare-schematic guard-ring test signoff check corners review clean
 
 all: venvs tables sizing netlists layouts compare-schematic
 
@@ -46,7 +47,7 @@ $(TABLES): azuvane/tables.py azuvane/spice.py signoff/deadtime.limits.toml $(VEN
 # SIZING
 sizing: $(SIZES)
 
-$(SIZES): $(TABLES) $(SPECS) azuvane/size.py azuvane/lookup.py azuvane/kit.py $(wildcard azuvane/sizing/*.py)
+$(SIZES): $(TABLES) $(SPECS) signoff/pending azuvane/size.py azuvane/lookup.py azuvane/kit.py $(wildcard azuvane/sizing/*.py)
 	$(VENV)/bin/azuvane size --out build/sizing
 
 # NETLISTS
@@ -85,6 +86,12 @@ check: all
 	@$(call timed,signoff,$(MAKE) --no-print-directory signoff)
 	@echo "=== signoff/pending"
 	@cat signoff/pending
+
+# PVT CORNERS
+# Outside CI. The open-loop benches at the 27 points of process, supply and temperature, with
+# one ngspice thread a run, into doc/corners.rst and the crossing rows of signoff/pending.
+corners: all
+	$(VENV)/bin/azuvane corners -j $(CORES) --pending signoff/pending
 
 # SECOND PLAN REVIEW
 review: $(NETLISTS)

@@ -6,6 +6,7 @@ COMMANDS = {
     "tables": ("azuvane.tables", "ngspice DC sweeps of the thick-oxide devices into build/tables"),
     "size": ("azuvane.size", "sizes the detector from the tables and writes sizes and predictions"),
     "compare": ("azuvane.compare", "predicted figures beside their ngspice figures"),
+    "corners": ("azuvane.corners", "open-loop benches at the 27 PVT points, reported in doc/corners.rst"),
 }
 
 

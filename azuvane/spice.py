@@ -27,9 +27,12 @@ class Corner:
 
 
 def corners(limits=LIMITS):
-    data = tomllib.loads(Path(limits).read_text())
+    return corner_table(tomllib.loads(Path(limits).read_text()).get("corner", []), limits)
+
+
+def corner_table(entries, where):
     found = {}
-    for entry in data.get("corner", []):
+    for entry in entries:
         corner = Corner(
             entry["name"],
             entry["process"],
@@ -40,7 +43,7 @@ def corners(limits=LIMITS):
         )
         found[corner.name] = corner
     if not found:
-        raise SpiceError(f"{limits}: no corners")
+        raise SpiceError(f"{where}: no corners")
     return found
 
 
