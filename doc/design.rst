@@ -2,7 +2,8 @@ Design note
 ===========
 
 The dead-time controller regulates the dead time of the Lx falling edge by watching the
-undershoot on Lx. This note covers the parts built so far: the undershoot detector with its
+undershoot on Lx. The cells are sized and checked at the five locked corners (PVT). This note
+covers the parts built so far: the undershoot detector with its
 on-off switch, which sets the regulated undershoot time by a charge balance on C_detec, the
 bias cell, which feeds the detector its currents and the switch rail, and the delay generator,
 which turns v_pd into the delay of the Q2 turn-on.
@@ -75,8 +76,9 @@ Circuit
        into the diode-connected replica M10R, so V_B = V_GS,rep + I_B R_B. C_B, a MIM from V_B
        to VSS, holds V_B while the Lx edges pull at M10's gate.
    * - detector
-     - M10, C_detec
-     - M10 discharges C_detec while Lx is below ground. C_detec is a 2 pF MIM returned to VDD.
+     - M10, R_D, C_detec
+     - M10 discharges C_detec while Lx is below ground, through R_D, one rhigh segment of about
+       10 kOhm from its source to S. C_detec is a 2 pF MIM returned to VDD.
    * - on-off switch
      - M11, M12, M13
      - M11 and M12 in series connect Lx to M10's source node S during the window. M13 holds S
@@ -90,9 +92,17 @@ Circuit
      - hold_driver, window_driver, shield_driver
      - drive the gates of M13, M12 and M11 from the switch rail V_SW
 
-The sizer sets M10, the replica M10R, C_B, C_detec and delay_cap. The mirror units, R_B, the
-switch, the drivers and the one-shot's logic are fixed choices held in the sizer's table of
+The sizer sets M10, the replica M10R, C_B, C_detec and delay_cap. The mirror units, R_B, R_D,
+the switch, the drivers and the one-shot's logic are fixed choices held in the sizer's table of
 hand-chosen devices.
+
+R_D holds the balance over the five locked corners. Without it M10's current at the clamp moved
+8.5 times between ff_hot at 0.1 A and ss_cold at 0.6 A in the sizer, since M10's mobility, its
+threshold and the junction clamp at S all raise it when cold. With R_D the current follows the
+drop across a resistor more than M10's square law, and rhigh's negative temperature coefficient
+and its bcs corner lift it where it is lowest, at ff_hot. The sizer's spread of the balance fell
+from 8.1 to 3.8 for 3 um of rhigh. A longer R_D narrows it further, but the replica must then
+grow with M10 to hold the off state, and 8 um asked for a replica over 1 mm wide.
 
 Window
 ~~~~~~
@@ -209,63 +219,72 @@ Circuit
      - role
    * - reference core
      - core_n, core_n_wide, core_p, core_p_diode, core_resistor
-     - beta multiplier. core_n_wide has eight times core_n's width and its source on
-       core_resistor, six rppd segments of about 14 kOhm in series. The PMOS pair mirrors the
-       branch currents. core_n and core_n_wide run near weak inversion, so the current follows
-       n U_T ln 8 / R.
+     - threshold-referenced source. core_n's gate sits on the top of core_resistor, twenty rppd
+       segments of about 30 kOhm in series, and core_n_wide follows nbias onto that node. The
+       PMOS pair mirrors the branch currents, so the loop settles where core_n's V_GS over the
+       resistor is the current that core_p gives it, about 1.1 uA at tt.
    * - start-up
      - startup_leak, startup_sense, startup_pull, startup_cap
      - leaves the zero-current state. The node kick rises with the supply through startup_cap and
        through the leakage of the wide startup_leak, which outweighs the narrow startup_sense, so
-       startup_pull draws pbias down. Once the core runs, startup_sense holds kick at ground and
-       the start-up draws nothing.
+       startup_pull draws pbias down. Once the core runs, the resistor's top holds startup_sense
+       on, kick stays at ground and the start-up draws nothing. startup_pull is long and narrow
+       (finding P6).
    * - output mirror
      - sink_source, sink_diode, detector_sink, window_sink, spare_sink_1, spare_sink_2
      - sink_source copies the core's current into sink_diode, four units of 2 um by 8 um. The
        sinks are units of the same size, one for IDET and four for each of the others.
    * - switch rail
-     - rail_source, rail_top, rail_middle, rail_bottom, rail_cap
-     - rail_source feeds half the reference into three diode-connected NMOS in series. V_SW is
-       the top of the stack and V_OFF the node two diodes up. rail_cap (C_SW) decouples V_SW.
+     - rail_source, rail_top, rail_bottom, rail_cap
+     - rail_source feeds the reference into two diode-connected NMOS in series. rail_bottom is
+       long and narrow and gives V_OFF, rail_top is wide and short and sits on it, and V_SW is
+       the top of the stack. rail_cap (C_SW) decouples V_SW.
 
-The core resistor is rppd rather than rhigh. Its sheet moves by 10 % between the kit's corners
-against 25 % for rhigh, its temperature coefficient is +170 ppm/K against -2300 ppm/K, and its
-mismatch coefficient is 1.5 % um against 5 % um. A core near weak inversion makes a current that
-rises with absolute temperature, which the PTAT part of the balance's spread follows. The
-locked corners pair ss with 125 C and ff with -40 C, and the reference sits within 1.0 uA to
-1.12 uA across them.
+The reference falls when hot on purpose. M10's current at the clamp falls by about four times
+from -40 C to 125 C, and the balance follows I_M9 over that current. A beta multiplier's current
+rises with absolute temperature, so at the crossing corners it moved the two the wrong way at
+once (finding X1). core_n's V_GS falls by about 1 mV/K and rises with the slow process, as the
+clamp current does, and rppd's sheet moves by only 10 % between the kit's corners with a
+temperature coefficient of +170 ppm/K. The reference spans 0.86 uA to 1.27 uA over the five
+locked corners in the sizer, inside the bias_reference row, against 0.79 uA to 1.42 uA for the
+beta multiplier.
 
-The stack of diodes makes V_SW fall when hot and when the process is slow. That is the way the
-clamp moves too, since Q2 clamps deepest at ss and 125 C, so the oxide bound and V_SW move
-together. V_OFF at two diodes up is 1.2 V to 1.3 V, above the 1.0 V that M11 needs.
+The rail sits near V_SW = 2.1 V at tt and holds the oxide's bound at every locked corner. The
+bound falls by about 1.45 mV/K and is lower at the slow process, since Q2 clamps deepest hot and
+slow. Any stack of thresholds rises at the slow process instead. rail_bottom runs near its zero
+temperature point, so V_OFF moves little, and rail_top's temperature term is chosen by its width.
+A stack of three weak-inversion diodes moved 1.0 V between ss_cold and ff_hot on either reference.
+The two-diode stack moves 0.46 V, and V_SW at ff_hot comes out 1.83 V on the schematic, below the
+1.9 V of the bias_switch_rail row. The row stays open with its three attempts (Switch rail
+attempts below).
 
 Sizes
 ~~~~~
 
-The sizer sets the core resistor's length, the width of the rail's diodes and C_SW. Every other
-device is a fixed choice in the sizer's table of hand-chosen devices.
+The sizer sets the core resistor's length, the width of rail_top and C_SW. Every other device is
+a fixed choice in the sizer's table of hand-chosen devices.
 
 .. list-table::
    :header-rows: 1
 
    * - device
      - size
-   * - core_p, core_p_diode, sink_source
+   * - core_p, core_p_diode, sink_source, rail_source
      - two units of 2 um by 8 um each
-   * - rail_source
-     - one unit of 2 um by 8 um
    * - core_n, core_n_wide
      - one and eight units of 10 um by 4 um
    * - core_resistor
-     - six rppd segments of 0.5 um by 27.42 um
+     - twenty rppd segments of 0.5 um by 60.1 um
    * - sink_diode, detector_sink, window_sink, spare_sink_1, spare_sink_2
      - four, one, four, four and four units of 2 um by 8 um
-   * - rail_top, rail_middle, rail_bottom
-     - 8.15 um by 1 um each
+   * - rail_top
+     - 9.94 um by 1 um
+   * - rail_bottom
+     - 0.5 um by 8 um
    * - rail_cap
-     - MIM, 15.6 um square
+     - MIM, 16.5 um square
    * - startup_leak, startup_sense, startup_pull, startup_cap
-     - 10 um by 0.5 um, 0.3 um by 4 um, 1 um by 1 um, MIM 5 um square
+     - 10 um by 0.5 um, 0.3 um by 4 um, 0.3 um by 4 um, MIM 5 um square
 
 Delay generator
 ---------------
@@ -418,7 +437,7 @@ Mirror
 ``i_in`` is the bias cell's detector_sink current at the bias cell's ``sink_gate`` voltage,
 with its drain on ``gate``, the PMOS gate that the self-cascode M5 and M6 need to pass ``i_in``.
 ``i_m9`` is the current of M9 under its cascode M8, with M8's drain on v_detec, held 1 V below
-VDD as in the bench. The bias cell's core resistor sets ``i_m9`` to 50 nA at tt.
+VDD as in the bench. The bias cell's core resistor sets ``i_m9`` to 53 nA at tt.
 
 Gate bias and the off state
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -454,8 +473,10 @@ Every diffusion on them conducts from the body, and M13 conducts backwards with 
 0 V, so the switch carries several times M10's current. ``m10_current`` solves Kirchhoff's law
 at both nodes with the channel currents ``ich`` of M11 and M12 at their real gate, drain and
 body voltages, the junction currents from the tables at V_DS = 0, M13's current from the
-junction table and M10's drain current. At tt, with Lx at -0.9 V, S sits 0.10 V above Lx. The
-balance uses M10's drain current, not its source current.
+junction table and M10's drain current. ``m10_drain`` gives that current with M10's own source
+on R_D above S, solved so that the table's current at M10's terminals carries the drop
+``I * R_D``. The balance uses M10's drain current, not its source current, and the fit of k'
+and V_T below is made at M10's own terminals, with its source on R_D.
 
 Fit of k' and V_T
 ~~~~~~~~~~~~~~~~~
@@ -519,11 +540,13 @@ VDD feeds both cells, so the compared figure adds the bias cell's own current.
 Bias cell sizing
 ~~~~~~~~~~~~~~~~
 
-``core`` solves the beta multiplier for the current ``I`` of the core_n_wide branch,
+``core`` solves the threshold-referenced source for the current ``I`` of the core_n_wide branch,
 
-    V_GS,core_n(I) - V_GS,core_n_wide(I, V_SB = I R) - I R = 0
+    I_D,core_n(V_GS = I R, V_DS = nbias) = I_D,core_p(V_SG,core_p_diode(I), VDD - nbias)
+    nbias = I R + V_GS,core_n_wide(I, V_SB = I R)
 
-with core_n's current taken through core_p at its real drain voltage. The resistance comes from
+with every device at its real terminals. A root with core_n_wide pressed against pbias is the
+stuck state of finding P6, and ``core`` refuses it. The resistance comes from
 the kit's model files, not from a table.
 
     R = N * rsh * l / (w + xw) * (1 + tc1 * dT + tc2 * dT^2)
@@ -531,18 +554,20 @@ the kit's model files, not from a table.
 ``rsh`` is the sheet value of rppd at the corner's ``res`` section of the kit's resistor corners,
 ``xw``, ``tc1`` and ``tc2`` come from the rppd model, dT is the temperature less 27 C and N is
 the number of segments. The end resistance is left out, 0.2 % to 0.45 % against ngspice. The
-sizer sets the segment length so that ``i_m9`` is 50 nA at tt.
+sizer sets the segment length so that ``i_m9`` is 53 nA at tt, which centres the mirror's
+53 nA on a log scale between the 42 nA of ss_hot and the 61 nA of ff_cold.
 
 ``mirror_out`` solves a PMOS output on pbias into its load at the real drain voltage. The sinks
 are looked up at ``sink_gate`` with their own drains, so ``reference_na`` is spare_sink_1's
 current with its drain on VDD, where the bias bench reads it.
 
     lx_deep = V_clamp(Q2, load_step_peak_a) - load_step_peak_a * R_bond
-    V_SW = V_GS,bottom(I_rail) + V_GS,middle(I_rail, V_SB = V_low) + V_GS,top(I_rail, V_SB = V_OFF)
+    V_OFF = V_GS,bottom(I_rail)
+    V_SW = V_OFF + V_GS,top(I_rail, V_SB = V_OFF)
 
 ``lx_deep`` takes the 0.9 A of the load step from the 1000-finger column of the junction table
-and the 50 mOhm PGND bond. The rail's diodes are widened until V_SW sits 50 mV below the oxide's
-bound, ``oxide_limit_v + lx_deep``, at the corner that binds, which is ss_hot.
+and the 50 mOhm PGND bond. rail_top is widened until V_SW sits 50 mV below the oxide's bound,
+``oxide_limit_v + lx_deep``, at the corner that binds, which is ss_hot.
 
 ``stress`` gives the largest gate-source and gate-drain voltage of M11, M12 and M13 in the two
 hard cases. Open at the deepest clamp, M11's and M12's gates are at V_SW over channels near
@@ -569,11 +594,12 @@ from an input device to an output device contributes
     sigma_pair^2 = (gm/I)_out^2 * (sigma_VT,in^2 + sigma_VT,out^2)
                    + ((gm/I)_out / (gm/I)_in)^2 * sigma_u,in^2 + sigma_u,out^2
 
-for the three mirrors pbias to sink_source, sink_gate to detector_sink and IDET to M9. The core
-contributes each of its devices' shifts divided by ``I * f'(I)``, with f the core's equation
-above and its slope taken from the tables, and the resistor's sheet and dimension mismatch from
-the kit's rppd mismatch model. At tt the largest terms are detector_sink at 2.1 %, M9 at 1.5 %
-and core_n at 1.3 %, and the total is 3.0 %.
+for the three mirrors pbias to sink_source, sink_gate to detector_sink and IDET to M9. In the
+core a shift of core_n's threshold, of its mobility over (gm/I) or of core_p's copy over (gm/I)
+moves I by that shift over ``I R - 1 / (gm/I)``, and the resistor moves it by its own share of
+``I R`` over the same. The resistor's sheet and dimension mismatch come from the kit's rppd
+mismatch model. core_n_wide is a follower inside the loop and is left out. At tt the total is
+2.6 %, against 2.5 % from 40 schematic samples.
 
 The reference's change over the supply range is ``reference_na`` at 3.63 V less that at 2.97 V,
 at the corner's process and temperature.
@@ -743,6 +769,57 @@ The extracted netlist leaves each rhigh body floating, and without help its oper
 needs ngspice's transient fallback. The detector and mismatch benches therefore put a 1 TOhm
 shunt on every node. It carries under 4 pA, against an off-state current of about 0.2 nA.
 
+Solver and step caps
+~~~~~~~~~~~~~~~~~~~~
+
+Every bench sets ``.options klu`` as a card beside reltol, since a ``reset`` drops options given
+in the control block. The detector bench keeps the 1 ns step cap on its six runs that integrate
+the held current, its deep-clamp and Lx-high runs take a 20 ns cap and its supply-step run a
+5 ns cap. With 20 ns the supply-step run stopped on a time step too small at v_detec at tt,
+27 C and 3.63 V in ``make corners``, one run of 54. Shold
+settles the held v_detec in about 2 ps, and at caps of 2 ns and more the trapezoidal rule rings
+there by up to several femtocoulombs a period, which moved the window by 0.5 % and threw the
+balance search by 2 % at a 10 ns cap. The bias and delay benches kept the caps they had. The bias
+bench gained the detector bench's 1 TOhm shunt on every node. Without it, at points of ``make
+corners`` outside the locked corners, the extracted cell's operating point failed to converge
+and its start-up runs stopped on a time step too small at sink_gate or ran past their time-out,
+since nbias and the resistor bodies float before the start-up acts.
+
+We ran each bench once at tt on the schematics as committed and once with the KLU card removed
+and every cap at 1 ns. The runs took one thread each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - time, KLU and caps
+     - time, default solver and 1 ns
+     - figures
+   * - detector
+     - 23.4 s
+     - 31.6 s
+     - window, I_M9, off state, clamp levels and rails equal. Balance 6.030 ns against 6.027 ns,
+       stress and V_SW dip within 0.1 %, idd within 0.07 %, supply follow within 0.02 %. The tail
+       share read 0.156 % against 0.143 %, both at the 1 ns cap, which is the resolution of that
+       difference (P5)
+   * - bias
+     - 1.8 s
+     - 45.7 s
+     - reference 1089.33 nA in both, start-up 0.6027 us and 36.812 us in both. The same held at
+       ss_cold and ff_hot
+   * - delay
+     - 2.0 s
+     - 3.2 s
+     - every delay within 0.05 %, slope and gain within 0.10 %, reset within 0.07 %, idd within
+       0.18 %
+   * - mismatch
+     - 0.2 s
+     - 0.2 s
+     - I_M9 53.235 nA in both
+
+The gain on the detector is 1.3 times, not the 1.8 times that the architecture measured with
+KLU alone on the extracted detector, because six of its nine runs keep the 1 ns cap.
+
 Delay bench
 ~~~~~~~~~~~
 
@@ -792,9 +869,9 @@ by its exact row name (``azuvane:predict:detector.balance_ns@0.1A``, say), and a
 row is met or names no row. It reads no sign-off report, so the extracted column is not run.
 ``make`` runs it.
 
-These rows come from ``make`` at the commit that adds the delay generator, with reltol 1e-4 kept
-through every reset of the benches (finding P5). Every row is within 15 % except the two
-tail-share rows, which ``signoff/pending`` lists as misses.
+These rows come from ``make`` on the sources of the commit that adds the crossing corners, as
+``make corners`` ran it. Every row is within 15 % except the two tail-share rows, which
+``signoff/pending`` lists as misses.
 
 .. list-table::
    :header-rows: 1
@@ -805,60 +882,60 @@ tail-share rows, which ``signoff/pending`` lists as misses.
      - 0.6 A predicted
      - 0.6 A ngspice
    * - balance_ns
-     - 6.33
-     - 6.33
-     - 3.21
-     - 3.19
+     - 5.94
+     - 6.03
+     - 3.221
+     - 3.247
    * - m9_na
-     - 50.0
-     - 49.8
-     - 50.0
-     - 49.8
+     - 53
+     - 53.22
+     - 53
+     - 53.22
    * - m10_off_pct
-     - 0.462
-     - 0.479
-     - 0.462
-     - 0.480
+     - 0.3521
+     - 0.3558
+     - 0.3521
+     - 0.3553
    * - tail_share_pct
-     - 0.031
-     - 0.267 (MISS, listed)
-     - 0.82
-     - 1.17 (MISS, listed)
+     - 0.02402
+     - 0.1559 (MISS, listed)
+     - 0.6336
+     - 0.8879 (MISS, listed)
    * - window_ns
-     - 60.0
-     - 56.2
-     - 60.0
-     - 56.2
+     - 60.05
+     - 55.88
+     - 60.05
+     - 55.88
    * - vclamp_v
-     - -0.719
-     - -0.719
+     - -0.7191
+     - -0.7191
      - -1.102
      - -1.102
    * - vtail_v
-     - -0.0197
-     - -0.0196
-     - -0.0894
-     - -0.0889
+     - -0.01966
+     - -0.01962
+     - -0.08941
+     - -0.08888
    * - switch_stress_v
-     - 3.50
-     - 3.46
-     - 3.50
-     - 3.46
+     - 3.425
+     - 3.36
+     - 3.425
+     - 3.359
    * - idd_ua
-     - 4.02
-     - 4.22
-     - 4.02
-     - 4.22
+     - 4.77
+     - 4.997
+     - 4.77
+     - 4.997
    * - supply_follow_pct
-     - 100.0
-     - 100.3
-     - 100.0
-     - 100.3
+     - 100
+     - 100.1
+     - 100
+     - 100
    * - fit check, uA
-     - 7.45
-     - 7.44
-     - 13.28
-     - 13.28
+     - 8.364
+     - 8.31
+     - 13.99
+     - 13.95
 
 .. list-table::
    :header-rows: 1
@@ -867,36 +944,36 @@ tail-share rows, which ``signoff/pending`` lists as misses.
      - predicted
      - ngspice
    * - bias.reference_na
-     - 1020
-     - 1023
+     - 1081
+     - 1089
    * - bias.vsw_v
-     - 2.209
-     - 2.210
+     - 2.096
+     - 2.109
    * - bias.m11_vgs_deep_v
-     - 3.50
-     - 3.46
+     - 3.387
+     - 3.359
    * - bias.mismatch_pct
-     - 3.04
-     - 3.07 (40 samples)
+     - 2.592
+     - 2.521 (40 samples)
    * - delay.delay_2_ns
-     - 4.02
-     - 3.81
+     - 4.016
+     - 3.812
    * - delay.delay_3_ns
      - 5.51
-     - 5.38
+     - 5.376
    * - delay.delay_4_ns
-     - 8.61
-     - 8.66
+     - 8.613
+     - 8.657
    * - delay.slope_ns_per_v
-     - 23.0
-     - 24.2
+     - 22.99
+     - 24.23
    * - delay.idd_ua
-     - 0.608
-     - 0.669
+     - 0.6081
+     - 0.6688
 
 The tail share is the difference of two window charges in the detector bench, and the 0.1 A
-row's 0.27 % is 0.12 fC of a 50 fC balance. Until reltol held through the resets it read within
-a few percent of the prediction, which we take as chance. The detector_tail_share row's 10 % is
+row's 0.16 % is about 0.08 fC of a 53 fC balance. Until reltol held through the resets it read
+within a few percent of the prediction, which we take as chance. The detector_tail_share row's 10 % is
 far from either figure. The window is 7 % long, since the one-shot closes early on the
 schematic with the bias cell's window_sink. The delay generator's supply current is 9 % low,
 with the logic's two edges taken from the sizer's Euler steps.
@@ -909,8 +986,10 @@ a copy, and so does the faults check of ``signoff run``.
 Results
 -------
 
-These figures come from ``signoff run signoff/deadtime.toml`` in the clean-clone CI run of the
-commit that adds the delay generator, on the extracted bias, detector and delay generator (RC
+These figures describe the design before the crossing corners (a beta-multiplier reference, a
+three-diode rail and M10 without R_D), at the three corners locked then. The PVT section below
+holds the present design's figures. They come from ``signoff run signoff/deadtime.toml`` in the
+clean-clone CI run of the commit that adds the delay generator, on the extracted bias, detector and delay generator (RC
 parasitics), with reltol 1e-4 kept through the benches' resets (finding P5). A run in the
 working folder at the same commit gave balances up to 0.01 ns apart. Every row holds at every
 locked corner and both loads.
@@ -1112,22 +1191,182 @@ C_cap's node.
 The shortest delay at ss_hot is 2.28 ns, extracted, over the 2 ns that the delay_shortest row
 holds at ff_cold alone. At ff_cold it is 1.05 ns.
 
+PVT
+---
+
+The lock names five corners, tt, ss_hot, ff_cold and the two crossings ss_cold (ss, 3.63 V,
+-40 C, wcs) and ff_hot (ff, 2.97 V, 125 C, bcs), and every sizer predicts at all five. Finding
+X1 showed that the crossings set the detector's extremes. Three changes hold the cells there.
+
+- The reference is threshold-referenced, so it falls when hot and rises at the slow process, as
+  M10's current at the clamp does (Bias cell).
+- R_D degenerates M10, which narrows the balance's spread from 8.1 to 3.8 in the sizer (Detector).
+- The switch rail is two diodes, the lower one near its zero temperature point, so V_SW moves
+  0.46 V over the five corners instead of 1.0 V (Bias cell).
+
+Five locked corners
+~~~~~~~~~~~~~~~~~~~
+
+These figures come from ``signoff run signoff/deadtime.toml -j 6`` in the working folder on the
+sources of the commit that adds the crossing corners, on the extracted cells with RC parasitics.
+Every detector, bias and delay generator row holds at every locked corner but two, both at
+ff_hot: bias_switch_rail and delay_longest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - ff_hot
+   * - balance at 0.1 A / 0.6 A, ns
+     - 6.07 / 3.29
+     - 8.09 / 5.05
+     - 5.28 / 3.20
+     - 4.40 / 2.84
+     - 11.22 / 5.32
+   * - I_M9, nA
+     - 53.2
+     - 42.2
+     - 61.2
+     - 56.9
+     - 43.6
+   * - reference, nA
+     - 1089
+     - 855
+     - 1274
+     - 1186
+     - 883
+   * - V_SW, V
+     - 2.109
+     - 2.072
+     - 2.062
+     - 2.293
+     - 1.830
+   * - V_OFF, V
+     - 1.215
+     - 1.212
+     - 1.184
+     - 1.288
+     - 1.099
+   * - switch stress, V
+     - 3.29
+     - 3.50
+     - 3.44
+     - 3.46
+     - 3.08
+   * - window, ns
+     - 69.7
+     - 86.7
+     - 62.3
+     - 75.9
+     - 73.3
+   * - M10 off state, %
+     - 0.45
+     - 0.45
+     - 0.47
+     - 0.55
+     - 0.44
+   * - V_SW dip, %
+     - 5.5
+     - 4.8
+     - 6.5
+     - 5.1
+     - 6.2
+   * - delay at the middle point, ns
+     - 5.96
+     - 6.99
+     - 4.55
+     - 10.21
+     - 4.23
+   * - delay gain, /V
+     - 4.34
+     - 3.14
+     - 4.75
+     - 8.11
+     - 2.33
+
+The balance spans 2.84 ns to 11.22 ns, against 1.12 ns to 23.6 ns for the landed cells at the
+same corners (X1). The switch stress is at most 3.50 V, at ss_hot, and 3.46 V at ss_cold, where
+X1 found 3.69 V. sigma(I_M9) / I_M9 from 40 extracted samples at tt is 2.7 %. The shortest delay
+at ff_cold is 1.05 ns.
+
+Switch rail attempts
+~~~~~~~~~~~~~~~~~~~~
+
+The oxide's bound, 3.63 V plus the deepest Lx, is 2.107 V at ss_hot and 2.274 V at ff_hot in the
+sizer, so with the 50 mV margin V_SW must lie within 1.9 V to 2.057 V at ss_hot while staying at
+1.9 V or more at ff_hot. A stack of thresholds is higher at the slow process by about 0.1 V a
+diode, so the two hot corners leave room for about 1.5 diodes' worth of threshold, and a
+temperature-flat rail then needs about 0.5 V of a term that does not follow the process. A
+beta multiplier's U_T term does not, but it doubles the drop between the cold and hot corners.
+We tried three rails. All hold the stress at the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rail
+     - V_SW at ff_hot
+   * - three 8.15 um by 1 um diodes on half a beta-multiplier reference, resized for five corners
+     - 1.29 V, with V_OFF 0.75 V (sizer)
+   * - three diodes of one size on the threshold-referenced reference, lengths of 0.5 um to 8 um
+       and widths of 0.3 um to 32 um searched
+     - 1.17 V at best (sizer)
+   * - two diodes, 0.5 um by 8 um under V_OFF and 9.94 um by 1 um above, on the whole reference
+     - 1.816 V predicted, 1.830 V on the schematic and after extraction
+
+A search of two diodes and an rppd resistor fed by a beta multiplier of its own reached 1.904 V
+at ff_cold in the sizer, 4 mV inside the row, with the stress 56 mV inside its bound at ss_hot.
+That margin would not survive extraction, and the second core would cost about 0.5 uA, so we did
+not build it. bias_switch_rail stays open at ff_hot with 1.830 V. M11 and M12 still have at least
+2.3 V of gate drive there, since Lx sits at -0.69 V or lower and S at -0.54 V or lower while the
+window is open (sizer).
+
+Longest delay attempts
+~~~~~~~~~~~~~~~~~~~~~~
+
+At ff_hot the off-time is 394 ns, and with v_pd 0.4 V below VDD the starving PMOS sits close to
+its threshold, so C_cap charges in 224 ns in the sizer and v_ctrl rises in all three periods of
+the extracted bench. A longer starving PMOS, widened to keep 5.5 ns at tt, lengthens that delay
+only a little.
+
+.. list-table::
+   :header-rows: 1
+
+   * - starving PMOS
+     - delay at 0.4 V below VDD, ff_hot
+   * - 25.44 um by 1 um, as built
+     - 224 ns (sizer), set in 3 of 3 periods extracted
+   * - 58.56 um by 2 um
+     - 260 ns (sizer)
+   * - 140.04 um by 4 um
+     - 274 ns (sizer)
+
+The sizer lists the miss as ``azuvane:miss:limit.range_top_ratio@ff_hot`` in ``signoff/pending``
+and writes the sizes, and it stops on any miss that the list does not name. delay_longest stays
+open at ff_hot. The regulated window there is 2.09 V to 2.28 V, 0.69 V to 0.88 V below VDD, so
+the loop's own range is not short of delay.
+
 Layout
 ------
 
 The cells are drawn from the SG13_dev PCells and the sizes in ``build/sizing/sizes.json``, by
 ``layout/detector.py``, ``layout/bias.py`` and ``layout/delay_generator.py``. At the sizes of this commit the detector is
-75.2 um by 53.9 um, 4054 um2, with 66 devices in its extracted netlist, and the bias cell is
-43.1 um by 74.5 um, 3207 um2, with 55. Each extracted netlist holds one device for each finger
-and resistor segment, and the shorted dummies.
+87.7 um by 45.6 um, 4000 um2, and the bias cell is 73.9 um by 64.4 um, 4755 um2, with 69 devices
+in its extracted netlist. Each extracted netlist holds one device for each finger and resistor
+segment, and the shorted dummies.
 
 Detector
 ~~~~~~~~
 
 
-- M10 to M13 sit in the subcell ``detector_input`` inside a closed ptap guard ring 1.2 um wide
-  on VSS, because Lx drives their diffusions below the substrate and injects carriers that
-  v_detec must not collect.
+- M10 to M13 and R_D sit in the subcell ``detector_input`` inside a closed ptap guard ring
+  1.2 um wide on VSS, because Lx drives their diffusions below the substrate and injects
+  carriers that v_detec must not collect. R_D lies on its side between M10 and M12.
+- The replica M10R stands in three rows of 13, 12 and 12 fingers under C_B, each row with its
+  gate bar below and a ptap strip above.
 - The PMOS mirror is common-centroid with a dummy at each end. The long units stand in a
   column in the order dummy, M5, M5, M5, M9, M7, M5, M5, dummy, and the cascodes in a row in
   the order dummy, M6, M6, M6, M8, M6, M6, dummy. With three odd unit counts the column cannot
@@ -1149,14 +1388,16 @@ unless a ring of p+ diffusion outside NWell, at least 1 um wide, encloses every 
 Bias cell
 ~~~~~~~~~
 
-- Three columns stand side by side: the NMOS output mirror with its ptap bus, the PMOS mirror
-  with its ntap bus and the rail's diodes and the core resistor above it, and the core pair with
-  the start-up row below it.
+- Columns stand side by side: the NMOS output mirror with its ptap bus, the PMOS mirror with
+  its ntap bus and the rail's two diodes above it, the core pair with the start-up row below it,
+  and the core resistor to the right of the core pair.
 - Each mirror is common-centroid from the same ordering helper, with a shorted dummy at each
   end. The NMOS output mirror has one odd count, detector_sink's single unit, which sits at its
   centre, and the core pair has core_n's single unit at the centre of core_n_wide's eight.
-- The core resistor's six rppd segments stand in a row with a dummy segment at each end, both
-  ends of each dummy on VSS.
+  core_n's gate takes the resistor's top over a short Metal1 wire to the degeneration track.
+- The core resistor's twenty rppd segments stand upright in one row with a dummy segment at
+  each end, both ends of each dummy on VSS, and a ptap strip runs over the core pair and the
+  row.
 - C_SW and startup_cap lie over the devices on Metal5 and TopMetal1. C_SW's bottom plate on VSS
   covers the mirrors.
 - Where two substrate ties abut, one is drawn 0.05 um short on that side and filled back out in

@@ -272,6 +272,40 @@ Findings of the project
      - the delay bench at tt with step caps of 5 ns, 2 ns, 1 ns and 0.1 ns (design note, Delay
        bench)
 
+Finding at the crossing corners
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - At ss and -40 C the three-diode switch rail rose to 2.55 V, M11 saw 3.69 V and the
+       balance fell to 1.12 ns at 0.6 A. At ff and 125 C the rail fell to 1.74 V, the beta
+       multiplier rose to 1478 nA and the balance reached 23.6 ns at 0.1 A.
+     - critical
+     - The lock gains ss_cold and ff_hot. The reference is threshold-referenced and falls when
+       hot, as M10's clamp current does. R_D degenerates M10. The rail is two diodes, the lower
+       one near its zero temperature point. Every sizer predicts at the five corners.
+     - every detector, bias and delay generator row at the five locked corners in ``signoff
+       run``, and ``make corners`` over the 27 PVT points (``doc/corners.rst``). The rail row at
+       ff_hot and the longest delay at ff_hot stay open (design note, PVT)
+   * - P6
+     - The threshold-referenced core with the former 1 um by 1 um startup_pull had a second
+       operating point: the pull held pbias at 0.13 V, core_n_wide could not lift the resistor's
+       top past it, startup_sense stayed off and the cell drew 38 uA. ngspice's operating point
+       landed there with the default solver.
+     - major
+     - startup_pull is 0.3 um by 4 um, too weak to hold pbias down, and ``core`` refuses a root
+       with core_n_wide out of saturation.
+     - the bias bench at the five corners with KLU and with the default solver and a 1 ns cap,
+       and ``tests/test_bias.py`` (the spare current against an ngspice operating point)
+
 Runs behind the second review
 -----------------------------
 

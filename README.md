@@ -30,8 +30,9 @@ The `azuvane` command is installed in `.venv` by `make`.
 | command | what it does |
 |---|---|
 | `azuvane tables` | ngspice DC sweeps of sg13_hv_nmos and sg13_hv_pmos at each locked corner into `build/tables/` |
-| `azuvane size` | sizes the bias cell, the detector and the delay generator from `specs/` and the tables into `build/sizing/sizes.json` and `predicted.json` |
+| `azuvane size` | sizes the bias cell, the detector and the delay generator from `specs/` and the tables into `build/sizing/sizes.json` and `predicted.json`, and exits 1 on a missed limit that `signoff/pending` does not list as `azuvane:miss:limit.FIGURE@CORNER` |
 | `azuvane compare --schematic` | runs the detector, bias, mismatch and delay benches at tt on the schematics and prints each predicted figure beside its ngspice figure, OK or MISS at 15 % |
+| `azuvane corners` | `signoff sim` of the detector, bias and delay benches at the 27 PVT points into `doc/corners.rst` and the `azuvane:crossing:` rows of `signoff/pending`, outside CI; `make corners` runs it |
 
 `compare --schematic` exits 1 on a miss that `signoff/pending` does not list as
 `azuvane:predict:ROW`. The extracted column is not run there.
