@@ -21,10 +21,10 @@ XDUT vdd vss idet iwin spare1 spare2 vsw voff bias
 * detector bench has. It carries under 4 pA.
 .options rshunt=1e12
 
-* A reset after alterparam drops options given inside the control block, so reltol and the
-* solver are cards.
+* A reset after alterparam drops options given inside the control block, so reltol is a card.
+* The bench keeps the default solver. With KLU the extracted cell's start-up stopped on a time
+* step too small at sink_gate at 125 C, and the bench runs in seconds either way.
 .options reltol=1e-4
-.options klu
 
 .control
 set num_threads=1

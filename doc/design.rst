@@ -772,21 +772,23 @@ shunt on every node. It carries under 4 pA, against an off-state current of abou
 Solver and step caps
 ~~~~~~~~~~~~~~~~~~~~
 
-Every bench sets ``.options klu`` as a card beside reltol, since a ``reset`` drops options given
-in the control block. The detector bench keeps the 1 ns step cap on its six runs that integrate
+The detector, delay and mismatch benches set ``.options klu`` as a card beside reltol, since a
+``reset`` drops options given in the control block. The bias bench keeps the default solver,
+because with KLU the extracted cell's start-up runs stopped on a time step too small at
+sink_gate, or ran past their time-out, at every 125 C point of ``make corners``. The detector bench keeps the 1 ns step cap on its six runs that integrate
 the held current, its deep-clamp and Lx-high runs take a 20 ns cap and its supply-step run a
 5 ns cap. With 20 ns the supply-step run stopped on a time step too small at v_detec at tt,
 27 C and 3.63 V in ``make corners``, one run of 54. Shold
 settles the held v_detec in about 2 ps, and at caps of 2 ns and more the trapezoidal rule rings
 there by up to several femtocoulombs a period, which moved the window by 0.5 % and threw the
 balance search by 2 % at a 10 ns cap. The bias and delay benches kept the caps they had. The bias
-bench gained the detector bench's 1 TOhm shunt on every node. Without it, at points of ``make
-corners`` outside the locked corners, the extracted cell's operating point failed to converge
-and its start-up runs stopped on a time step too small at sink_gate or ran past their time-out,
-since nbias and the resistor bodies float before the start-up acts.
+bench gained the detector bench's 1 TOhm shunt on every node. Without it the extracted cell's
+operating point failed to converge at tt, -40 C and 3.63 V, since nbias and the resistor bodies
+float before the start-up acts.
 
-We ran each bench once at tt on the schematics as committed and once with the KLU card removed
-and every cap at 1 ns. The runs took one thread each.
+We ran each bench once at tt on the schematics with KLU and the caps, and once with the default
+solver and every cap at 1 ns. The runs took one thread each. The bias bench was run with KLU
+before it went back to the default solver.
 
 .. list-table::
    :header-rows: 1
