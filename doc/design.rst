@@ -1295,6 +1295,22 @@ same corners (X1). The switch stress is at most 3.50 V, at ss_hot, and 3.46 V at
 X1 found 3.69 V. sigma(I_M9) / I_M9 from 40 extracted samples at tt is 2.7 %. The shortest delay
 at ff_cold is 1.05 ns.
 
+Twenty-seven points
+~~~~~~~~~~~~~~~~~~~
+
+``make corners`` ran the detector, bias and delay benches on the extracted cells at tt, ss and
+ff, 2.97 V, 3.3 V and 3.63 V, and -40 C, 27 C and 125 C, at commit ``852b97b``
+(``doc/corners.rst``). Every row holds at all 27 points but three.
+
+- bias_switch_rail is at least 1.830 V, below 1.9 V at ff and 125 C at all three supplies.
+- delay_longest misses at ff and 125 C at all three supplies.
+- detector_window reaches 104.1 ns at ss, 125 C and 3.63 V, over its 100 ns, the only miss of a
+  row that holds at the five locked corners.
+
+The balance spans 2.84 ns, at ss_cold and 0.6 A, to 11.22 ns at ff_hot and 0.1 A, and the switch
+stress is at most 3.53 V, at ff, 125 C and 3.63 V. Each miss outside the locked corners is an
+``azuvane:crossing:`` row of ``signoff/pending``.
+
 Switch rail attempts
 ~~~~~~~~~~~~~~~~~~~~
 
