@@ -98,7 +98,7 @@ def size_all(tables, locked, wanted):
 
 
 def listed_limits(pending_path):
-    """The limit keys that signoff/pending lists as azuvane:limit:FIGURE@CORNER."""
+    """The limit keys that signoff/pending lists as azuvane:miss:limit.FIGURE@CORNER."""
     path = Path(pending_path)
     if not path.is_file():
         raise OSError(f"{path}: no pending list")
