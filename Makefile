@@ -8,11 +8,12 @@ VENV := .venv
 HDL21_VENV := .venv-hdl21
 TABLES := build/tables/.done
 SIZES := build/sizing/sizes.json
-SPECS := specs/operating_point.toml specs/detector.toml specs/bias.toml specs/delay.toml
+SPECS := $(wildcard specs/*.toml)
 COMPARED := build/compare/.done
 
-NETLISTS := build/netlist/bias.spice build/netlist/detector.spice build/netlist/delay_generator.spice
-LAYOUTS := build/gds/bias.gds build/gds/detector.gds build/gds/delay_generator.gds
+CELLS := bias detector delay_generator averaging_filter
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 define timed
 set -e; begin=$$(date +%s); echo "=== $(1)"; $(2); echo "=== $(1) took $$(( $$(date +%s) - begin )) s"

@@ -16,9 +16,12 @@ PREFIX = "azuvane:predict:"
 PENDING_ROW = re.compile(r"^([a-z][a-z0-9_]*:[a-z][a-z0-9_]*:\S+)\s+\S")
 FIT_FIGURE = "m10_clamp_ua"
 HEADINGS = ("row", "load A", "predicted", "ngspice", "error %", "verdict")
-BIAS_BENCH_FIGURES = ("reference_na", "vsw_v")
+BIAS_BENCH_FIGURES = ("reference_na", "vsw_v", "preset_drop_v")
 DEEP_FIGURE = "m11_vgs_deep_v"
 MISMATCH_FIGURE = "m9_na"
+FILTER_BENCH_FIGURES = ("fc_khz", "atten_db", "slew_v_per_us")
+OFFSET_FIGURE = "offset_mv"
+PRESET_BENCH_FIGURES = ("preset_delay_ns", "first_error_mv", "restart_error_mv", "held_over_mv", "held_delay_ns")
 WORKERS = 2
 
 
@@ -53,6 +56,10 @@ def add_arguments(parser):
     parser.add_argument("--mismatch-bench", default="benches/mismatch.sp")
     parser.add_argument("--delay-netlist", default="build/netlist/delay_generator.spice")
     parser.add_argument("--delay-bench", default="benches/delay.sp")
+    parser.add_argument("--filter-netlist", default="build/netlist/averaging_filter.spice")
+    parser.add_argument("--filter-bench", default="benches/filter_ac.sp")
+    parser.add_argument("--filter-mismatch-bench", default="benches/filter_mismatch.sp")
+    parser.add_argument("--preset-bench", default="benches/preset.sp")
     parser.add_argument("--samples", type=int, default=40, help="mismatch samples, seeds 1 to N")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--limits", default=str(spice.LIMITS))
@@ -168,22 +175,37 @@ def measured(found, figure, name, folder):
     return number(found[figure], f"{name} from ngspice")
 
 
-def mismatch_samples(args, corner, netlists):
-    """The mismatch bench at seeds 1 to N, each in its own folder, and sigma over mean in %."""
+def mismatch_samples(args, corner, netlists, bench=None, figure=MISMATCH_FIGURE, folder_name="mismatch"):
+    """A mismatch bench at seeds 1 to N, each in its own folder, and the samples' values."""
     if args.samples < 2:
         raise CompareError(f"{args.samples} mismatch samples give no sigma")
+    bench = bench or args.mismatch_bench
 
     def sample(seed):
-        folder = Path(args.out) / "mismatch" / f"seed_{seed}"
-        found = spice.run(args.mismatch_bench, netlists, corner, folder, wanted=(MISMATCH_FIGURE,), seed=seed)
-        return measured(found, MISMATCH_FIGURE, f"mismatch seed {seed}", folder)
+        folder = Path(args.out) / folder_name / f"seed_{seed}"
+        found = spice.run(bench, netlists, corner, folder, wanted=(figure,), seed=seed)
+        return measured(found, figure, f"{folder_name} seed {seed}", folder)
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        values = list(pool.map(sample, range(1, args.samples + 1)))
+        return list(pool.map(sample, range(1, args.samples + 1)))
+
+
+def relative_sigma(values):
     mean = statistics.mean(values)
     if mean <= 0:
         raise CompareError(f"the mismatch samples give a mean I_M9 of {mean} nA")
     return 100 * statistics.stdev(values) / mean
+
+
+def startup_lines(loop, found):
+    """The cycle model's start-up at each load beside what the preset bench printed."""
+    lines = ["start-up from the preset level, cycle model at tt (not a compared row):"]
+    for case, figures in loop.items():
+        lines.append(f"  {case}: start-up {number(figures['startup_us'], case + ' start-up'):.2f} us, least dead time "
+                     f"{number(figures['least_dead_ns'], case + ' least dead time'):.2f} ns, settled "
+                     f"{number(figures['settled_dead_ns'], case + ' settled dead time'):.2f} ns")
+    lines.append("preset bench at tt: " + ", ".join(f"{name} = {found[name]:.4g}" for name in PRESET_BENCH_FIGURES))
+    return lines
 
 
 def compare(args):
@@ -202,10 +224,14 @@ def compare(args):
         raise CompareError(f"{args.limits} has no tt corner")
     for path, what in ((args.netlist, "netlist"), (args.bias_netlist, "bias netlist"), (args.bench, "bench"),
                        (args.bias_bench, "bias bench"), (args.mismatch_bench, "mismatch bench"),
-                       (args.delay_netlist, "delay generator netlist"), (args.delay_bench, "delay bench")):
+                       (args.delay_netlist, "delay generator netlist"), (args.delay_bench, "delay bench"),
+                       (args.filter_netlist, "filter netlist"), (args.filter_bench, "filter bench"),
+                       (args.filter_mismatch_bench, "filter mismatch bench"), (args.preset_bench, "preset bench")):
         if not Path(path).is_file():
             raise CompareError(f"no {what} at {path}")
-    if not detector.COMPARED or not bias.COMPARED or not delay.COMPARED:
+    averaging = importlib.import_module("azuvane.sizing.filter")
+    preset = importlib.import_module("azuvane.sizing.preset")
+    if not all((detector.COMPARED, bias.COMPARED, delay.COMPARED, averaging.COMPARED, preset.COMPARED)):
         raise CompareError("the sizer compares no figure")
 
     # PREDICTIONS
@@ -216,7 +242,8 @@ def compare(args):
     except Exception as problem:
         raise CompareError(f"{args.specs}: {problem}") from None
     try:
-        sizes = {cell: sizes_module.read(args.sizes, cell) for cell in ("bias", "detector", "delay_generator")}
+        sizes = {cell: sizes_module.read(args.sizes, cell)
+                 for cell in ("bias", "detector", "delay_generator", "averaging_filter")}
     except sizes_module.SizesError as problem:
         raise CompareError(f"{args.sizes}: {problem}") from None
     try:
@@ -242,6 +269,11 @@ def compare(args):
     bias_predicted = picked(bias_figures, bias.COMPARED, lambda figure: row_name(figure, None, "bias"))
     delay_predicted = picked(everything["delay"][corner.name], delay.COMPARED,
                              lambda figure: row_name(figure, None, "delay"))
+    filter_predicted = picked(everything["filter"][corner.name], averaging.COMPARED,
+                              lambda figure: row_name(figure, None, "filter"))
+    preset_predicted = picked(everything["preset"][corner.name], preset.COMPARED,
+                              lambda figure: row_name(figure, None, "preset"))
+    loop = {case: figures for case, figures in everything["loop"].items() if case.startswith(f"{corner.name}@")}
 
     # DETECTOR BENCH
     netlists = [args.bias_netlist, args.netlist]
@@ -262,8 +294,9 @@ def compare(args):
     found = spice.run(args.bias_bench, [args.bias_netlist], corner, folder, wanted=BIAS_BENCH_FIGURES)
     simulated = {figure: measured(found, figure, row_name(figure, None, "bias"), folder)
                  for figure in BIAS_BENCH_FIGURES}
+    bias_found = dict(simulated)
     simulated[DEEP_FIGURE] = deep
-    simulated["mismatch_pct"] = mismatch_samples(args, corner, netlists)
+    simulated["mismatch_pct"] = relative_sigma(mismatch_samples(args, corner, netlists))
     for figure in bias.COMPARED:
         if figure not in simulated:
             raise CompareError(f"no bench gives bias.{figure}")
@@ -275,12 +308,41 @@ def compare(args):
     for figure in delay.COMPARED:
         name = row_name(figure, None, "delay")
         rows.append(judge(name, None, delay_predicted[figure], measured(found, figure, name, folder), listed))
-    return rows
+
+    # FILTER BENCH AND OFFSET MISMATCH
+    filter_netlists = [args.bias_netlist, args.filter_netlist]
+    folder = Path(args.out) / f"{corner.name}_filter"
+    found = spice.run(args.filter_bench, filter_netlists, corner, folder, wanted=FILTER_BENCH_FIGURES)
+    simulated = {figure: measured(found, figure, row_name(figure, None, "filter"), folder)
+                 for figure in FILTER_BENCH_FIGURES}
+    offsets = mismatch_samples(args, corner, filter_netlists, args.filter_mismatch_bench, OFFSET_FIGURE,
+                               "filter_mismatch")
+    simulated["offset_sigma_mv"] = statistics.stdev(offsets)
+    for figure in averaging.COMPARED:
+        if figure not in simulated:
+            raise CompareError(f"no bench gives filter.{figure}")
+        rows.append(judge(row_name(figure, None, "filter"), None, filter_predicted[figure], simulated[figure],
+                          listed))
+
+    # PRESET
+    # The level from the bias bench, where PWM rests low, and its delay from the preset bench.
+    folder = Path(args.out) / f"{corner.name}_preset"
+    found = spice.run(args.preset_bench, [args.bias_netlist, args.netlist, args.filter_netlist, args.delay_netlist],
+                      corner, folder, wanted=PRESET_BENCH_FIGURES)
+    printed = {figure: measured(found, figure, row_name(figure, None, "preset"), folder)
+               for figure in PRESET_BENCH_FIGURES}
+    simulated = {"preset_drop_v": bias_found["preset_drop_v"], "preset_delay_ns": printed["preset_delay_ns"]}
+    for figure in preset.COMPARED:
+        if figure not in simulated:
+            raise CompareError(f"no bench gives preset.{figure}")
+        rows.append(judge(row_name(figure, None, "preset"), None, preset_predicted[figure], simulated[figure],
+                          listed))
+    return rows, startup_lines(loop, printed)
 
 
 def command(args):
     try:
-        rows = compare(args)
+        rows, notes = compare(args)
         listed = listed_rows(Path(args.pending).read_text())
     except (CompareError, spice.SpiceError, OSError, ImportError, tomllib.TOMLDecodeError) as problem:
         print(f"compare: error: {problem}", file=sys.stderr)
@@ -298,6 +360,9 @@ def command(args):
         "from the fitted square law as predicted and from the tt table as ngspice."
     )
     print("the bias.mismatch_pct row holds sigma(I_M9) / I_M9 in %, predicted and from the mismatch bench at seeds 1 to N.")
+    print("the filter.offset_sigma_mv row holds sigma(v_pd - v_detec) in mV, predicted and from the filter mismatch "
+          "bench at seeds 1 to N.")
+    print("\n".join(notes))
     print("extracted: not run, since compare --schematic reads no sign-off report")
     print("\n".join(lines))
     return code

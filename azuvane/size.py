@@ -2,8 +2,10 @@ import json
 from pathlib import Path
 
 from azuvane import kit, lookup, specs
-from azuvane.sizing import bias, delay, detector
+from azuvane.sizing import bias, delay, detector, preset
+from azuvane.sizing import filter as averaging
 from azuvane.sizing.sizes import SizesError, write
+from azuvane.sizing.detector import period_s
 from azuvane.spice import SpiceError, corners
 
 LIMIT_PREFIX = "azuvane:miss:limit."
@@ -50,12 +52,38 @@ def report(sizes, predicted):
         delays = "  ".join(f"{figures[f'delay_{index}_ns']:>7.4g}" for index in range(1, 6))
         lines.append(f"{name:<9} {delays}  {figures['slope_ns_per_v']:>10.2f}  {figures['gain_per_v']:>7.2f}"
                      f"  {figures['window_low_v']:.3f} {figures['window_high_v']:.3f}  {figures['idd_ua']:>6.3f}")
+    lines.append("")
+    lines += table(sizes["bias"], ("level_replica", "clamp_replica", "clamp", "por_cap", "idle_cap"))
+    lines.append("")
+    lines.append("corner    level V  drop V  preset ns  knee nA  release us  idle us  pulse ns  idd uA")
+    for name, figures in predicted["preset"].items():
+        lines.append(f"{name:<9} {figures['level_v']:>7.3f}  {figures['preset_drop_v']:>6.3f}"
+                     f"  {figures['preset_delay_ns']:>9.2f}  {figures['clamp_knee_na']:>7.1f}"
+                     f"  {figures['release_us']:>10.2f}  {figures['idle_us']:>7.2f}  {figures['pulse_ns']:>8.2f}"
+                     f"  {figures['idd_ua']:>6.3f}")
+    lines.append("")
+    lines.append("case            clamped ns  v_detec V  leak nA  start-up us  least ns  settled ns")
+    for case, figures in predicted["loop"].items():
+        found = predicted["detector"][case]
+        lines.append(f"{case:<15} {found['clamped_balance_ns']:>10.2f}  {found['regulated_vdetec_v']:>9.3f}"
+                     f"  {found['clamp_leak_na']:>7.2f}  {figures['startup_us']:>11.2f}  {figures['least_dead_ns']:>8.2f}"
+                     f"  {figures['settled_dead_ns']:>10.2f}")
+    lines.append("")
+    lines += table(sizes["averaging_filter"], ("first_input", "first_mirror_diode", "first_input_resistor",
+                                               "first_cap"))
+    lines.append("")
+    lines.append("corner    R kOhm  fc1 kHz  fc kHz  atten dB  10k dB  slew V/us  sigma mV  low V  high V  idd uA")
+    for name, figures in predicted["filter"].items():
+        lines.append(f"{name:<9} {figures['resistance_kohm']:>6.1f}  {figures['section_fc_khz']:>7.1f}"
+                     f"  {figures['fc_khz']:>6.1f}  {figures['atten_db']:>8.2f}  {figures['gain_10k_db']:>6.2f}"
+                     f"  {figures['slew_v_per_us']:>9.3f}  {figures['offset_sigma_mv']:>8.2f}"
+                     f"  {figures['range_low_v']:>5.2f}  {figures['range_high_v']:>6.2f}  {figures['idd_ua']:>6.3f}")
     return "\n".join(lines)
 
 
-def predict_all(tables, locked, wanted, sizes, models=None, judged=True):
+def predict_all(tables, locked, wanted, sizes, models=None, judged=True, curves=None):
     """Every predicted figure of the cells at these corners, from the sizes as they stand. Unless
-    judged, the delay generator's limits, which need every locked corner, are left out."""
+    judged, the limits, which need every locked corner, are left out."""
     models = models or bias.Kit(locked)
     bias_sizes, detector_sizes = sizes["bias"], sizes["detector"]
     bias_predicted = {}
@@ -70,30 +98,74 @@ def predict_all(tables, locked, wanted, sizes, models=None, judged=True):
             detector_predicted[f"{name}@{load}A"] = detector.predict(detector_sizes, tables[name], corner, wanted,
                                                                      load, feed)
     problems = bias.finish(bias_sizes, bias_predicted, tables, detector_sizes, detector_predicted, wanted)
+
+    # PRESET AND CLAMP
+    # The bias bench holds PWM low, where the preset's two level chains draw from VDD and the idle
+    # ramp rests at VDD. The detector bench runs PWM, which adds the idle source and the edge logic.
+    curves = curves or {name: preset.Curve(tables[name], sizes["delay_generator"], corner, wanted)
+                        for name, corner in locked.items()}
+    preset_predicted = {name: preset.evaluate(bias_sizes, tables[name], corner, wanted, bias_predicted[name],
+                                              curves[name])
+                        for name, corner in locked.items()}
+    for name, figures in bias_predicted.items():
+        figures["bias_idd_ua"] += 2 * preset_predicted[name]["level_na"] * 1e-3
     for case, figures in detector_predicted.items():
         name = case.split("@")[0]
         figures["switch_stress_v"] = bias_predicted[name]["switch_stress_v"]
-        figures["idd_ua"] += bias_predicted[name]["bias_idd_ua"]
+        figures["idd_ua"] += (bias_predicted[name]["bias_idd_ua"] + preset_predicted[name]["idd_ua"]
+                              - 2 * preset_predicted[name]["level_na"] * 1e-3)
 
-    # The loop holds the delay at the detector's balance, which spans the loads at each corner.
+    # The clamp's current at the regulated v_detec shortens the balance, and the loop holds the
+    # delay at that shorter balance, which spans the loads at each corner.
+    period = period_s(wanted.point)
+    for case, figures in detector_predicted.items():
+        name = case.split("@")[0]
+        balance, vdetec, leak = preset.regulated(figures, bias_sizes, tables[name], locked[name].vdd,
+                                                 preset_predicted[name]["clamp_gate_v"], curves[name], period)
+        figures.update({"clamped_balance_ns": balance * 1e9, "regulated_vdetec_v": vdetec,
+                        "clamp_leak_na": leak * 1e9, "clamp_share_pct": 100 * leak / (figures["m9_na"] * 1e-9)})
+
     delay_predicted = {}
     for name, corner in locked.items():
-        balances = {load: detector_predicted[f"{name}@{load}A"]["balance_ns"] for load in wanted.point["iloads_a"]}
+        balances = {load: detector_predicted[f"{name}@{load}A"]["clamped_balance_ns"]
+                    for load in wanted.point["iloads_a"]}
         delay_predicted[name] = delay.evaluate(sizes["delay_generator"], tables[name], corner, wanted, balances)
+
+    # FILTER AND START-UP
+    filter_predicted = {name: averaging.evaluate(sizes["averaging_filter"], tables[name], corner, wanted, bias_sizes,
+                                                 bias_predicted[name], models.resistors[name], models.mismatch)
+                        for name, corner in locked.items()}
+    loop_predicted = {}
+    for case, figures in detector_predicted.items():
+        name = case.split("@")[0]
+        open_s = (figures["window_ns"] - wanted.point["q2_delay_ns"] - 2 * wanted.point["lx_edge_ns"]) * 1e-9
+        loop_predicted[case] = preset.startup(figures, preset_predicted[name], filter_predicted[name], bias_sizes,
+                                              tables[name], locked[name].vdd, curves[name], wanted, open_s)
+
     if judged:
         problems += delay.limit_problems(delay_predicted, wanted.delay)
-    return {"bias": bias_predicted, "detector": detector_predicted, "delay": delay_predicted}, problems
+        problems += averaging.limit_problems(filter_predicted, wanted.filter)
+        problems += averaging.range_problems(filter_predicted, delay_predicted, preset_predicted)
+        balances = {case: figures["clamped_balance_ns"] for case, figures in detector_predicted.items()}
+        problems += preset.limit_problems(preset_predicted, loop_predicted, balances, wanted.preset)
+    return {"bias": bias_predicted, "detector": detector_predicted, "delay": delay_predicted,
+            "filter": filter_predicted, "preset": preset_predicted, "loop": loop_predicted}, problems
 
 
 def size_all(tables, locked, wanted):
-    """The bias cell first, from the detector's fixed devices, then the detector on what it feeds."""
+    """The bias cell first, from the detector's fixed devices, then the detector on what it feeds,
+    the preset on the delay generator's equation, and the filter on the bias cell's tails."""
     models = bias.Kit(locked)
     bias_sizes, bias_predicted = bias.size(tables, locked, wanted, detector.FIXED, models)
     feeds = {name: bias.feed(bias_sizes, figures) for name, figures in bias_predicted.items()}
     detector_sizes, _ = detector.size(tables, locked, wanted, feeds)
-    sizes = {"bias": bias_sizes, "detector": detector_sizes,
-             "delay_generator": delay.size(tables, locked, wanted)}
-    predicted, problems = predict_all(tables, locked, wanted, sizes, models)
+    delay_sizes = delay.size(tables, locked, wanted)
+    curves = {name: preset.Curve(tables[name], delay_sizes, corner, wanted) for name, corner in locked.items()}
+    bias_sizes.update(preset.size(tables, locked, wanted, bias_predicted, delay_sizes, curves))
+    filter_sizes, _ = averaging.size(tables, locked, wanted, bias_sizes, bias_predicted, models)
+    sizes = {"bias": bias_sizes, "detector": detector_sizes, "delay_generator": delay_sizes,
+             "averaging_filter": filter_sizes}
+    predicted, problems = predict_all(tables, locked, wanted, sizes, models, curves=curves)
     return sizes, predicted, problems
 
 

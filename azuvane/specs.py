@@ -51,6 +51,30 @@ DELAY_KEYS = {
     "vctrl_load_ff": float,
     "current_budget_ua": float,
 }
+FILTER_KEYS = {
+    "slew_target_v_per_us": float,
+    "slew_limit_v_per_us": float,
+    "fc_target_khz": float,
+    "fc_limit_khz": float,
+    "attenuation_limit_db": float,
+    "passband_khz": float,
+    "sink_headroom_v": float,
+    "saturation_v": float,
+    "current_budget_ua": float,
+}
+PRESET_KEYS = {
+    "preset_target_ns": float,
+    "preset_ceiling_ns": float,
+    "floor_margin_pct": float,
+    "target_corner": str,
+    "por_us": float,
+    "idle_us": float,
+    "supply_ramp_us": float,
+    "startup_limit_us": float,
+    "model_periods": int,
+    "settle_tolerance_pct": float,
+    "least_dead_time_ns": float,
+}
 VPD_POINTS = 5
 
 
@@ -64,6 +88,8 @@ class Specs:
     detector: dict
     bias: dict
     delay: dict
+    filter: dict
+    preset: dict
 
 
 def strict(data, keys, where):
@@ -141,4 +167,16 @@ def load(folder="specs"):
     delay["vpd_drops_v"] = [float(drop) for drop in drops]
     if not math.isclose(delay["vpd_drops_v"][VPD_POINTS // 2], point["vdetec_below_vdd_v"]):
         raise SpecError(f"{delay_path}: the middle v_pd point must sit vdetec_below_vdd_v below VDD")
-    return Specs(point, detector, bias, delay)
+
+    filter_path = folder / "filter.toml"
+    filter_specs = strict(read_toml(filter_path), FILTER_KEYS, filter_path)
+    if filter_specs["slew_target_v_per_us"] < filter_specs["slew_limit_v_per_us"]:
+        raise SpecError(f"{filter_path}: the slew target must not lie below its limit")
+    if filter_specs["fc_target_khz"] > filter_specs["fc_limit_khz"]:
+        raise SpecError(f"{filter_path}: the corner frequency's target must not lie above its limit")
+
+    preset_path = folder / "preset.toml"
+    preset = strict(read_toml(preset_path), PRESET_KEYS, preset_path)
+    if preset["preset_target_ns"] >= preset["preset_ceiling_ns"]:
+        raise SpecError(f"{preset_path}: the preset's target must lie below its ceiling")
+    return Specs(point, detector, bias, delay, filter_specs, preset)

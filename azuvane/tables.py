@@ -26,7 +26,7 @@ ABSTOL_A = 1e-18
 # bias, where M10 to M12 work during the undershoot and the drain current bends at about 0.8 V.
 VGS_SWEEPS = ((0.0, 2.0, 0.05), (2.1, 4.8, 0.1))
 VDS_SWEEPS = ((0.0, 0.075, 0.025), (0.1, 0.6, 0.1), (0.8, 1.6, 0.2), (2.0, 4.8, 0.4))
-VSB_SWEEPS = ((-1.5, 0.5, 0.1), (0.75, 1.0, 0.25), (1.5, 1.5, 0.5))
+VSB_SWEEPS = ((-1.5, 0.5, 0.1), (0.75, 1.0, 0.25), (1.5, 2.5, 0.5))
 LENGTHS_UM = (0.45, 0.5, 1.0, 2.0, 4.0, 8.0)
 FINGER_WIDTHS_UM = (0.3, 1.0, 3.0, 10.0)
 JUNCTION_VDS_SWEEP = (-2.0, 0.0, 0.01)

@@ -24,8 +24,9 @@
 
 Vdd vdd 0 PWL(0 {vdd} 3u {vdd} 4u {vdd*(1 + dstep)})
 Vss vss 0 0
-* The spare outputs draw from their own source, so i(vdd) holds the two cells alone.
-Vspare spare 0 {vdd}
+* The tail outputs draw from their own source, so i(vdd) holds the two cells alone. The preset
+* switches and the clamp act on a node of their own, so v_detec is the detector's alone.
+Vtail tail 0 {vdd}
 Vpwm pwm 0 PULSE(0 {vdd} 0 {tedge} {tedge} {duty*tsw - tedge} {tsw})
 Vlx lx 0 PWL(0 {vdip} {trise_dead} {vdip} {trise_dead + tedge} {vhigh} {tfall} {vhigh}
 + {tfall + tedge} {vclamp} {tfall + tedge + tu} {vclamp} {tfall + 2*tedge + tu} {vtail}
@@ -50,7 +51,7 @@ Shold vdetec hold release 0 holdswitch
 Vrelease release 0 PWL(0 1 {trelease} 1 {trelease + 1n} 0)
 .model holdswitch sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
-XBIAS vdd vss idet iwin spare spare vsw voff bias
+XBIAS vdd vss idet iwin tail tail vsw voff pwm held held held bias
 XDUT vdd vss idet iwin vsw voff pwm lx vdetec detector
 
 * The extracted netlist leaves each rhigh body floating, and its operating point then needs

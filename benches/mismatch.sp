@@ -6,12 +6,12 @@
 .param vdd=3.3
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vspare spare 0 {vdd}
+Vtail tail 0 {vdd}
 Vpwm pwm 0 {vdd}
 Vlx lx 0 {vdd}
 Vhold vdetec 0 {vdd - 1}
 
-XBIAS vdd vss idet iwin spare spare vsw voff bias
+XBIAS vdd vss idet iwin tail tail vsw voff pwm held held held bias
 XDUT vdd vss idet iwin vsw voff pwm lx vdetec detector
 
 .options rshunt=1e12

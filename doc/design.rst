@@ -197,7 +197,7 @@ Ports
    * - IWIN
      - output
      - sinks the window one-shot's current, about 1 uA
-   * - ISPARE1, ISPARE2
+   * - ITAIL1, ITAIL2
      - output
      - sink about 1 uA each for the filter's OTAs. Until the filter exists the benches tie them
        to a supply, and the current budget counts them.
@@ -231,7 +231,7 @@ Circuit
        on, kick stays at ground and the start-up draws nothing. startup_pull is long and narrow
        (finding P6).
    * - output mirror
-     - sink_source, sink_diode, detector_sink, window_sink, spare_sink_1, spare_sink_2
+     - sink_source, sink_diode, detector_sink, window_sink, tail_sink_1, tail_sink_2
      - sink_source copies the core's current into sink_diode, four units of 2 um by 8 um. The
        sinks are units of the same size, one for IDET and four for each of the others.
    * - switch rail
@@ -275,7 +275,7 @@ a fixed choice in the sizer's table of hand-chosen devices.
      - one and eight units of 10 um by 4 um
    * - core_resistor
      - twenty rppd segments of 0.5 um by 60.1 um
-   * - sink_diode, detector_sink, window_sink, spare_sink_1, spare_sink_2
+   * - sink_diode, detector_sink, window_sink, tail_sink_1, tail_sink_2
      - four, one, four, four and four units of 2 um by 8 um
    * - rail_top
      - 9.94 um by 1 um
@@ -558,7 +558,7 @@ sizer sets the segment length so that ``i_m9`` is 53 nA at tt, which centres the
 53 nA on a log scale between the 42 nA of ss_hot and the 61 nA of ff_cold.
 
 ``mirror_out`` solves a PMOS output on pbias into its load at the real drain voltage. The sinks
-are looked up at ``sink_gate`` with their own drains, so ``reference_na`` is spare_sink_1's
+are looked up at ``sink_gate`` with their own drains, so ``reference_na`` is tail_sink_1's
 current with its drain on VDD, where the bias bench reads it.
 
     lx_deep = V_clamp(Q2, load_step_peak_a) - load_step_peak_a * R_bond
@@ -738,7 +738,7 @@ transient runs ramp the supply from 0 V in 1 us and in 100 us.
    * - figure
      - how it is measured
    * - reference_na
-     - spare_sink_1's current with its drain on VDD, a 1:1 copy of the core's current
+     - tail_sink_1's current with its drain on VDD, a 1:1 copy of the core's current
    * - detector_input_na, window_na
      - the currents that IDET and IWIN sink
    * - vsw_v, voff_v

@@ -8,8 +8,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from geometry import (  # noqa: E402
-    Sheet, abutting_tie, active, bridge, centroid, cover, largest, pcell, reach, row, stack, stub, tie, turned,
-    um,
+    Sheet, abutting_tie, active, bridge, centroid, channel, cover, largest, outer_strips, pcell, point, reach, row,
+    stack, stub, tie, turned, um,
 )
 
 from azuvane.sizing.sizes import read  # noqa: E402
@@ -22,6 +22,9 @@ GAP = 1.0
 # A turned unit has no poly end caps above or below its channel, so a stack of them packs tighter.
 TURNED_GAP = 0.6
 ROW_GAP = 0.5
+# The matched clamp units share one well and one gate net, so they stand closer than a logic row.
+MATCH_GAP = 0.3
+CLEAR = 1.0
 TAP = 1.0
 # Taps stay this far from a transistor's channel, clear of its ThickGateOx.
 TAP_CLEAR = 1.1
@@ -39,12 +42,64 @@ PLATE_SPACE = 0.6
 DROP = 0.82
 
 PMOS_MIRROR = ("core_p", "core_p_diode", "sink_source", "rail_source")
-NMOS_MIRROR = ("sink_diode", "detector_sink", "window_sink", "spare_sink_1", "spare_sink_2")
+NMOS_MIRROR = ("sink_diode", "detector_sink", "window_sink", "tail_sink_1", "tail_sink_2", "level_sink")
 CORE = ("core_n", "core_n_wide")
 PMOS_DRAIN = {"core_p": "nbias", "sink_source": "sink_gate", "rail_source": "VSW"}
-NMOS_DRAIN = {"detector_sink": "IDET", "window_sink": "IWIN", "spare_sink_1": "ISPARE1", "spare_sink_2": "ISPARE2"}
-OUTPUTS = ("IDET", "IWIN", "ISPARE1", "ISPARE2")
+NMOS_DRAIN = {"detector_sink": "IDET", "window_sink": "IWIN", "tail_sink_1": "ITAIL1", "tail_sink_2": "ITAIL2",
+              "level_sink": "clamp_gate"}
+OUTPUTS = ("IDET", "IWIN", "ITAIL1", "ITAIL2")
+SINK_TRACKS = OUTPUTS + ("clamp_gate",)
 PMOS_TRACKS = ("nbias", "sink_gate", "VSW")
+# The two ramp sources copy pbias over the rail stack. Each drain rises to the preset rows on the
+# track of a mirror net that ends below them.
+RAMPS = {"por_source": ("por_ramp", "nbias"), "idle_source": ("idle_ramp", "sink_gate")}
+
+# The preset devices stand in a band over the cell: NMOS logic on a VSS rail, a channel, and one
+# PMOS row under a VDD rail that the matched clamp group leads, with a dummy at each end.
+MATCHED = ("clamp_replica", "clamp", "preset_pull")
+P_ROW = ("level_replica", "preset_replica", "detec_switch", "middle_switch", "pd_switch")
+# Each logic column holds a PMOS over the NMOS that share its gate, so that the pins facing each
+# other across the channel belong to one net. The reset pair has no PMOS over it.
+COLUMNS = [
+    ("release_p_por", ("release_n_por",)),
+    ("release_p_idle", ("release_n_idle",)),
+    ("por_inverter_p", ("por_inverter_n",)),
+    ("idle_buffer_p", ("idle_buffer_n",)),
+    ("idle_sense_p", ("idle_sense_n",)),
+    (None, ("idle_reset", "idle_reset_late")),
+    ("edge_delay_p", ("edge_delay_n",)),
+    ("edge_inverter_p", ("edge_inverter_n",)),
+]
+# Nets on the left strip, the gate and the right strip of each one-finger device.
+TERMINALS = {
+    "clamp_replica": ("level", "clamp_gate", "clamp_gate"),
+    "clamp": ("VDETEC", "clamp_gate", "VSS"),
+    "preset_pull": ("preset", "clamp_gate", "VSS"),
+    "level_replica": ("VDD", "level", "level"),
+    "preset_replica": ("VDD", "preset", "preset"),
+    "detec_switch": ("preset", "release", "VDETEC"),
+    "middle_switch": ("preset", "release", "VMID"),
+    "pd_switch": ("preset", "release", "VPD"),
+    "release_p_por": ("release", "por", "release_mid"),
+    "release_p_idle": ("release_mid", "idle", "VDD"),
+    "release_n_por": ("release", "por", "VSS"),
+    "release_n_idle": ("release", "idle", "VSS"),
+    "por_inverter_p": ("VDD", "por_ramp", "por"),
+    "por_inverter_n": ("VSS", "por_ramp", "por"),
+    "idle_buffer_p": ("idle", "active", "VDD"),
+    "idle_buffer_n": ("idle", "active", "VSS"),
+    "idle_sense_p": ("active", "idle_ramp", "VDD"),
+    "idle_sense_n": ("active", "idle_ramp", "VSS"),
+    "idle_reset": ("idle_ramp", "pwm_low", "idle_tap"),
+    "idle_reset_late": ("idle_tap", "pwm_late", "VSS"),
+    "edge_delay_p": ("pwm_late", "pwm_low", "VDD"),
+    "edge_delay_n": ("pwm_late", "pwm_low", "VSS"),
+    "edge_inverter_p": ("pwm_low", "PWM", "VDD"),
+    "edge_inverter_n": ("pwm_low", "PWM", "VSS"),
+}
+SERIES = [("release_p_por", "release_p_idle"), ("idle_reset", "idle_reset_late")]
+LOCAL_NETS = {"VDD", "VSS", "idle_tap", "release_mid"}
+PRESET_PORTS = ("PWM", "VDETEC", "VMID", "VPD")
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -152,20 +207,20 @@ nmos_left = TAP + TAP_CLEAR
 nmos = stack(top, [nmos_cell] * len(nmos_order), nmos_left, floor + TAP_CLEAR, spacing(nmos_cell))
 nmos_right = max(device.channel.right for device in nmos)
 nmos_gate_x = nmos_left + gate_offset(nmos_cell)
-output_x = {net: nmos_right + TRACK + index * PITCH for index, net in enumerate(OUTPUTS)}
+output_x = {net: nmos_right + TRACK + index * PITCH for index, net in enumerate(SINK_TRACKS)}
 output_span = {}
 nmos_bars = wire_units(nmos_order, nmos, TAP / 2, "sink_diode", NMOS_DRAIN, output_x, output_span)
 nmos_ys = [bar.center().y for bars in nmos_bars.values() for bar in bars]
 nmos_gate = (min(nmos_ys), max(nmos_ys))
 
 # output tracks
-for net, (low, high) in output_span.items():
-    vertical(output_x[net], low, high)
+for net in OUTPUTS:
+    vertical(output_x[net], *output_span[net])
 
 # PMOS MIRROR AND START-UP LEAKER
 
 # startup_leak sits under the bottom dummy, in the mirror's well and beside its tap.
-pmos_bus_left = output_x[OUTPUTS[-1]] + 0.6
+pmos_bus_left = output_x[SINK_TRACKS[-1]] + 0.6
 pmos_left = pmos_bus_left + TAP + TAP_CLEAR
 pmos_order = ordered(PMOS_MIRROR)
 pmos_cell = shared(PMOS_MIRROR)
@@ -216,6 +271,36 @@ top.wire("Metal2", rail_top_drain.center().x, vsw_y, pmos_track_x["VSW"], vsw_y)
 wire_to("VSW", vsw_y, pmos_span)
 rail_row_top = max(device.channel.top for device in rails.values())
 second_strip = rail_row_top + TAP_CLEAR
+
+# RAMP SOURCES
+
+ramp_y = second_strip + TAP + TAP_CLEAR
+ramps = []
+ramp_drains = {}
+for name, (net, track) in RAMPS.items():
+    cell = transistor(name)
+    device = stack(top, [cell], pmos_gate_x - gate_offset(cell), ramp_y, GAP)[0]
+    source, drain = device.sources[0], device.drains[0]
+    x = pmos_track_x[track]
+    if drain.right + 0.6 > x:
+        raise ValueError(f"{name}: its drain reaches past the {track} track that it rises on")
+    reach(top, source, pmos_bus_left + TAP / 2)
+    reach(top, drain, x)
+    top.via(x, drain.center().y, along="x")
+    ramp_drains[net] = (x, drain.center().y)
+    bar = device.gate_bar()
+    top.via(bar.center().x, bar.center().y, along="x" if device.turned else "y")
+    pmos_gate = (pmos_gate[0], max(pmos_gate[1], bar.center().y))
+    ramps.append(device)
+    ramp_y = device.channel.top + GAP
+ramp_top = max(device.channel.top for device in ramps)
+
+# well tap, fed from the mirror's tap below the strips
+ramp_bus = tie(top, "ntap1", pmos_bus_left, second_strip + TAP + 0.6, pmos_bus_left + TAP, ramp_top + 0.3)
+jumper_x = pmos_bus.center().x
+for y in (pmos_bus.top - 0.3, ramp_bus.bottom + 0.3):
+    top.via(jumper_x, y)
+top.wire("Metal2", jumper_x, pmos_bus.top - 0.3, jumper_x, ramp_bus.bottom + 0.3)
 
 # PMOS BLOCK RIGHT EDGE
 
@@ -372,40 +457,208 @@ top.via(pmos_track_x["VSW"], vsw_y, "Metal2", "Metal3")
 
 # WELLS AND IMPLANTS
 
-for group in (nmos, pmos, list(rails.values()), core + [sense, pull]):
+for group in (nmos, pmos, list(rails.values()), core + [sense, pull], ramps):
     cover(top, "ThickGateOx", group)
-cover(top, "pSD", pmos)
-pmos_well = cover(top, "NWell", pmos)
-top.box("NWell", pmos_bus_left - 0.24, min(pmos_well.bottom, pmos_bus_bottom - 0.24), pmos_well.right, pmos_well.top)
+for group, bus in ((pmos, pmos_bus), (ramps, ramp_bus)):
+    cover(top, "pSD", group)
+    well = cover(top, "NWell", group)
+    top.box("NWell", pmos_bus_left - 0.24, min(well.bottom, bus.bottom - 0.24), well.right, well.top)
 
 # TAPS
 
-cell_top = max(nmos[-1].channel.top + TAP_CLEAR, top_strip + TAP)
+# The band's VSS rail runs over the mirror, the ramp sources, the core pair and the resistor.
+band_bottom = max(nmos[-1].channel.top + TAP_CLEAR, ramp_top + TAP_CLEAR, top_strip)
 # ties of the PMOS block
 strips = []
 for bottom in (strip_bottom, second_strip):
     strips.append(abutting_tie(top, "ptap1", pmos_bus_left, bottom, core_bus_left, bottom + TAP, ("right",)))
 
 # column ties, standing on the bottom rail
-nmos_bus = abutting_tie(top, "ptap1", 0.0, floor, TAP, cell_top, ("bottom",))
-core_bus = abutting_tie(top, "ptap1", core_bus_left, floor, core_bus_left + TAP, cell_top, ("bottom",))
+nmos_bus = abutting_tie(top, "ptap1", 0.0, floor, TAP, band_bottom, ("bottom",))
+core_bus = abutting_tie(top, "ptap1", core_bus_left, floor, core_bus_left + TAP, band_bottom, ("bottom",))
 for strip in strips:
     top.box("Metal1", strip.right - 0.3, strip.bottom, core_bus.left + 0.3, strip.top)
-
-# tie over the core pair and the resistor
-resistor_tie = abutting_tie(top, "ptap1", core_bus_left + TAP, top_strip, resistor_right, top_strip + TAP, ("left",))
-top.box("Metal1", core_bus.right - 0.3, resistor_tie.bottom, resistor_tie.left + 0.3, resistor_tie.top)
 
 # sources and dummy segments to VSS
 stub(top, rails["rail_bottom"].sources[0], strips[0].top - 0.1)
 for pair in (heads[0], heads[-1]):
     top.box("Metal1", pair[0].left, floor - 0.1, pair[0].right, pair[0].top)
-    top.box("Metal1", pair[1].left, pair[1].bottom, pair[1].right, resistor_tie.bottom + 0.1)
+    top.box("Metal1", pair[1].left, pair[1].bottom, pair[1].right, band_bottom + 0.3)
 vss_head = real_heads[-1][vss_side]
 if vss_side == 0:
     top.box("Metal1", vss_head.left, floor - 0.1, vss_head.right, vss_head.top)
 else:
-    top.box("Metal1", vss_head.left, vss_head.bottom, vss_head.right, resistor_tie.bottom + 0.1)
+    top.box("Metal1", vss_head.left, vss_head.bottom, vss_head.right, band_bottom + 0.3)
+
+# PRESET ROWS
+
+matched_names = ordered(MATCHED)
+matched_cell = shared(MATCHED)
+row_left = TAP + len(matched_names) * (active(matched_cell).width() + MATCH_GAP) - MATCH_GAP + ROW_GAP
+column_x = []
+x = row_left + sum(active(transistor(name)).width() + ROW_GAP for name in P_ROW)
+for p_name, n_names in COLUMNS:
+    column_x.append(x)
+    n_width = sum(active(transistor(name)).width() + ROW_GAP for name in n_names) - ROW_GAP
+    x += max(n_width, active(transistor(p_name)).width() if p_name else 0.0) + ROW_GAP
+cell_right = max(top.cell.dbbox().right, resistor_right, x - ROW_GAP + TAP)
+
+
+def preset_row(sheet, bottom):
+    """Places the PMOS row on its channels' bottom edge; returns its (name, device) pairs and channel pins."""
+    placed = list(zip(matched_names, row(sheet, [matched_cell] * len(matched_names), TAP, bottom, MATCH_GAP)))
+    placed += zip(P_ROW, row(sheet, [transistor(name) for name in P_ROW], row_left, bottom, ROW_GAP))
+    for (p_name, _), left in zip(COLUMNS, column_x):
+        if p_name:
+            placed.append((p_name, row(sheet, [transistor(p_name)], left, bottom, ROW_GAP)[0]))
+    pins = []
+    for name, device in placed:
+        if name == "dummy":
+            continue
+        left_net, gate_net, right_net = TERMINALS[name]
+        pins.append((gate_net, device.gate_bar("bottom"), "above"))
+        for net, strip in zip((left_net, right_net), outer_strips(device)):
+            if net not in LOCAL_NETS:
+                pins.append((net, strip, "above"))
+    return placed, pins
+
+
+vss_rail_y = band_bottom + TAP / 2
+band_floor = band_bottom + TAP
+n_bottom = band_floor + TAP_CLEAR
+
+# NMOS row
+n_row = {}
+for (_, n_names), left in zip(COLUMNS, column_x):
+    n_row.update(zip(n_names, row(top, [transistor(name) for name in n_names], left, n_bottom, ROW_GAP)))
+n_pins = []
+for name, device in n_row.items():
+    left_net, gate_net, right_net = TERMINALS[name]
+    n_pins.append((gate_net, device.gate_bar("top"), "below"))
+    for net, strip in zip((left_net, right_net), outer_strips(device)):
+        if net == "VSS":
+            stub(top, strip, vss_rail_y)
+        elif net not in LOCAL_NETS:
+            n_pins.append((net, strip, "below"))
+track_bottom = max(device.channel.top for device in n_row.values()) + CLEAR
+
+# PRESET CAPACITORS
+
+# The three hang from the VSS rail over the resistor, right to left: edge_cap, idle_cap, por_cap.
+# Each top plate drops from Metal3 in the band above its plate, and idle_cap's VDD plate takes a
+# Metal4 line from the VDD rail.
+preset_caps = {}
+plate_right = cell_right
+for name in ("edge_cap", "idle_cap", "por_cap"):
+    cell = capacitor(name)
+    plate = largest(cell, "Metal5")
+    preset_caps[name] = top.place(cell, plate_right - plate.right, band_floor - plate.top)
+    plate_right -= plate.width() + PLATE_SPACE
+plates = {name: cap.boxes("Metal5")[0] for name, cap in preset_caps.items()}
+top_plates = {name: cap.boxes("TopMetal1")[0] for name, cap in preset_caps.items()}
+
+# A drop's Metal5 pad, 0.31 um in half height, keeps 0.3 um above the plates, and the por ramp's
+# line runs above the idle ramp's. A tab flush with a top plate's side leaves no TopMetal1 notch
+# under TM1.a.
+idle_line_y = band_floor + 0.31 + 0.3
+por_line_y = idle_line_y + 0.8
+drops = {
+    "por_cap": (top_plates["por_cap"].left + DROP, por_line_y),
+    "idle_cap": (top_plates["idle_cap"].left + DROP, idle_line_y),
+    "edge_cap": (top_plates["edge_cap"].center().x, idle_line_y),
+}
+if drops["por_cap"][0] < max(x for x, _ in ramp_drains.values()) + 1.0:
+    raise RuntimeError("por_cap reaches left past the ramp risers")
+for name, (x, y) in drops.items():
+    stack_cell = pcell(layout, "via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
+    top.place(stack_cell, x, y)
+    top.box("TopMetal1", x - DROP, top_plates[name].top - 1.0, x + DROP, y + DROP)
+
+# VSS plates
+for name in ("por_cap", "edge_cap"):
+    top.place(pcell(layout, "via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2),
+              plates[name].right - 1.0, vss_rail_y)
+
+# TRIAL ROW
+
+# The trial row fixes every x; the real one goes in once the channel's depth is known.
+trial = Sheet(layout, layout.create_cell("trial"))
+trial_pairs, trial_pins = preset_row(trial, 0.0)
+trial_row = dict(trial_pairs)
+climbs = {"por_ramp": trial_row["por_inverter_p"].channel.center().x,
+          "idle_ramp": trial_row["idle_sense_p"].channel.center().x,
+          "clamp_gate": output_x["clamp_gate"]}
+ends = [(net, point(x), "end") for net, x in climbs.items()]
+ends.append(("pwm_late", point(drops["edge_cap"][0]), "end"))
+if (max(drops["por_cap"][0], climbs["por_ramp"]) > climbs["idle_ramp"] - 1.0
+        or max(drops["idle_cap"][0], climbs["idle_ramp"]) > drops["edge_cap"][0] - 1.0):
+    raise RuntimeError("the ramp lines cross each other or meet the edge_cap drop")
+levels = len(set(channel(trial, n_pins + ends + trial_pins, track_bottom).values()))
+layout.delete_cell(trial.cell.cell_index())
+
+# PRESET PMOS ROW
+
+p_bottom = track_bottom + (levels - 1) * PITCH + CLEAR
+p_row, p_pins = preset_row(top, p_bottom)
+p_devices = [device for _, device in p_row]
+p_top = max(device.channel.top for device in p_devices)
+vdd_bottom = p_top + TAP_CLEAR
+vdd_rail_y = vdd_bottom + TAP / 2
+for name, device in p_row:
+    strips = outer_strips(device)
+    if name == "dummy":
+        device.strap(device.gate_bar("bottom"), list(strips))
+        for strip in strips:
+            stub(top, strip, vdd_rail_y)
+        continue
+    # The matched group's VSS drains drop straight through the channel to the VSS rail.
+    for net, strip in zip((TERMINALS[name][0], TERMINALS[name][2]), strips):
+        if net in ("VDD", "VSS"):
+            stub(top, strip, vdd_rail_y if net == "VDD" else vss_rail_y)
+band_devices = dict(n_row)
+band_devices.update((name, device) for name, device in p_row if name != "dummy")
+for left_name, right_name in SERIES:
+    bridge(top, outer_strips(band_devices[left_name])[1], outer_strips(band_devices[right_name])[0])
+
+# PRESET CHANNEL
+
+tracks = channel(top, n_pins + ends + p_pins, track_bottom)
+
+# clamp_gate
+x = climbs["clamp_gate"]
+vertical(x, min(output_span["clamp_gate"]), band_floor + 0.5)
+top.via(x, band_floor + 0.5, "Metal2", "Metal3")
+top.wire("Metal3", x, band_floor + 0.5, x, tracks["clamp_gate"])
+top.via(x, tracks["clamp_gate"], "Metal2", "Metal3")
+
+# ramps
+for net, line_y in (("por_ramp", por_line_y), ("idle_ramp", idle_line_y)):
+    riser_x, drain_y = ramp_drains[net]
+    cap_x = drops["por_cap" if net == "por_ramp" else "idle_cap"][0]
+    vertical(riser_x, drain_y, line_y)
+    top.via(riser_x, line_y, "Metal2", "Metal3", along="x")
+    top.path("Metal3", [(riser_x, line_y), (max(cap_x, climbs[net]), line_y)])
+    top.wire("Metal3", climbs[net], line_y, climbs[net], tracks[net])
+    top.via(climbs[net], tracks[net], "Metal2", "Metal3")
+
+# pwm_late
+x, y = drops["edge_cap"]
+top.wire("Metal3", x, y, x, tracks["pwm_late"])
+top.via(x, tracks["pwm_late"], "Metal2", "Metal3")
+
+# wells and implants of the band
+n_devices = list(n_row.values())
+cover(top, "ThickGateOx", n_devices)
+cover(top, "ThickGateOx", p_devices)
+cover(top, "pSD", p_devices)
+band_well = cover(top, "NWell", p_devices)
+top.box("NWell", band_well.left, band_well.bottom, band_well.right, vdd_bottom + TAP)
+
+# idle_cap's VDD plate
+vdd_x = plates["idle_cap"].right - 1.0
+top.via(vdd_x, vdd_rail_y, "Metal1", "Metal4")
+top.via(vdd_x, band_floor - 0.3, "Metal4", "Metal5")
+top.wire("Metal4", vdd_x, band_floor - 0.3, vdd_x, vdd_rail_y)
 
 # CAPACITORS
 
@@ -456,12 +709,23 @@ tab_y = min(max(vsw_y, rail_metal6.bottom + DROP), rail_metal6.top - DROP)
 top.box("TopMetal1", vsw_drop_x - DROP, min(vsw_y, tab_y) - DROP, vsw_drop_x + DROP, max(vsw_y, tab_y) + DROP)
 top.box("TopMetal1", rail_metal6.right - 1.0, tab_y - DROP, vsw_drop_x + DROP, tab_y + DROP)
 
-# BOTTOM RAIL
+# RAILS
 
-cell_right = max(top.cell.dbbox().right, resistor_right)
+# bottom rail
 rail_metal = tie(top, "ptap1", 0.0, 0.0, cell_right, floor)
 for bus in (nmos_bus, core_bus):
     top.box("Metal1", bus.left, rail_metal.center().y, bus.right, bus.bottom + 0.3)
+
+# band rails
+abutting_tie(top, "ptap1", 0.0, band_bottom, cell_right, band_bottom + TAP, ("bottom",))
+# The ntap's own NWell reaches 0.24 um past its box, so the rail stops short of the cell's sides.
+tie(top, "ntap1", 0.24, vdd_bottom, cell_right - 0.24, vdd_bottom + TAP)
+
+# The VDD rail takes its supply from the ramp sources' tap on Metal3, over the channel.
+riser_bottom = ramp_bus.top - 0.3
+top.via(jumper_x, riser_bottom, "Metal1", "Metal3")
+top.via(jumper_x, vdd_rail_y, "Metal1", "Metal3")
+top.wire("Metal3", jumper_x, riser_bottom, jumper_x, vdd_rail_y)
 
 # PORT LABELS
 
@@ -473,6 +737,9 @@ for net in OUTPUTS:
 low, high = pmos_span["VSW"]
 top.label("Metal2", "VSW", pmos_track_x["VSW"], (low + high) / 2)
 top.label("Metal1", "VOFF", voff.center().x, voff.center().y)
+for net in PRESET_PORTS:
+    x = max(box.center().x for name, box, _ in p_pins + n_pins if name == net)
+    top.label("Metal2", net, x, tracks[net])
 
 boundary = top.rect("prBoundary", top.cell.dbbox())
 OUT.parent.mkdir(parents=True, exist_ok=True)

@@ -167,11 +167,11 @@ def test_core_current_falls_when_hot(built, models):
     assert found["ss_cold"] > 1.2 * found["ss_hot"]
 
 
-def test_reference_output_is_the_spare_current(tables, built, models, predicted):
+def test_reference_output_is_the_tail_current(tables, built, models, predicted):
     bias_sizes = built[0]
     resistance = bias.string_resistance(models.resistors["tt"], bias_sizes["core_resistor"], 27.0)
     found = bias.reference_output(tables["tt"], bias_sizes, 3.3, resistance)
-    assert found * 1e9 == pytest.approx(predicted["tt"]["spare_na"], rel=1e-9)
+    assert found * 1e9 == pytest.approx(predicted["tt"]["tail_na"], rel=1e-9)
 
 
 @pytest.mark.parametrize("resistance", [1e3, 1e9])
@@ -305,8 +305,8 @@ def test_deepest_lx_matches_ngspice(tables, committed, tmp_path, name):
     assert found == pytest.approx(expected, abs=0.02), f"{name}: sizer {found:.4f} V, ngspice {expected:.4f} V"
 
 
-def test_spare_current_matches_ngspice(predicted, tmp_path):
+def test_tail_current_matches_ngspice(predicted, tmp_path):
     assert BIAS_NETLIST.is_file(), "make netlists first"
-    direct = run(CASES / "bias_op.sp", [BIAS_NETLIST], CORNERS["tt"], tmp_path, wanted=["spare1_na"])["spare1_na"]
-    found = predicted["tt"]["spare_na"]
+    direct = run(CASES / "bias_op.sp", [BIAS_NETLIST], CORNERS["tt"], tmp_path, wanted=["tail1_na"])["tail1_na"]
+    found = predicted["tt"]["tail_na"]
     assert found == pytest.approx(direct, rel=0.1), f"sizer {found:.1f} nA, ngspice {direct:.1f} nA"

@@ -42,8 +42,8 @@ FIXED = {
     "sink_diode": mos("nmos", 2.0, 8.0, units=4),
     "detector_sink": mos("nmos", 2.0, 8.0),
     "window_sink": mos("nmos", 2.0, 8.0, units=4),
-    "spare_sink_1": mos("nmos", 2.0, 8.0, units=4),
-    "spare_sink_2": mos("nmos", 2.0, 8.0, units=4),
+    "tail_sink_1": mos("nmos", 2.0, 8.0, units=4),
+    "tail_sink_2": mos("nmos", 2.0, 8.0, units=4),
     "rail_source": mos("pmos", 2.0, 8.0, units=2),
     "rail_bottom": mos("nmos", 0.5, 8.0),
 }
@@ -132,11 +132,11 @@ def sink(tables, sizes, name, gate, drain):
 
 
 def reference_output(tables, sizes, vdd, resistance_ohm):
-    """spare_sink_1's current with its drain on VDD, through the core and the output mirror."""
+    """tail_sink_1's current with its drain on VDD, through the core and the output mirror."""
     source_gate = core(tables, sizes, vdd, resistance_ohm)["pbias_vsg"]
     _, gate = mirror_out(tables, sizes, "sink_source", source_gate, vdd,
                          lambda current: diode_vgs(tables.nmos, sizes["sink_diode"], current))
-    return sink(tables, sizes, "spare_sink_1", gate, vdd)
+    return sink(tables, sizes, "tail_sink_1", gate, vdd)
 
 
 # DETECTOR INPUT
@@ -318,7 +318,7 @@ def evaluate(sizes, tables, corner, specs, detector_sizes, resistor_model, coeff
     state.update(sink_gate=sink_gate, idet_v=idet_v, m5_vsd=m5_vsd)
 
     window_current = sink(tables, sizes, "window_sink", sink_gate, vdd / 2)
-    spare_current = sink(tables, sizes, "spare_sink_1", sink_gate, vdd)
+    tail_current = sink(tables, sizes, "tail_sink_1", sink_gate, vdd)
     total, terms = mismatch(tables, sizes, detector_sizes, state, vdd, resistor_model, coefficients)
 
     # Line sensitivity at the corner's process and temperature, read where the bench reads it.
@@ -327,8 +327,8 @@ def evaluate(sizes, tables, corner, specs, detector_sizes, resistor_model, coeff
 
     lx_high = bias["supply_max_v"] + bias["lx_above_supply_v"]
     figures = {
-        # The bench reads the reference through spare_sink_1, a 1:1 copy with its drain on VDD.
-        "reference_na": spare_current * 1e9,
+        # The bench reads the reference through tail_sink_1, a 1:1 copy with its drain on VDD.
+        "reference_na": tail_current * 1e9,
         "core_na": state["core"]["reference"] * 1e9,
         "core_narrow_na": state["core"]["narrow"] * 1e9,
         "resistance_kohm": resistance_ohm * 1e-3,
@@ -341,18 +341,18 @@ def evaluate(sizes, tables, corner, specs, detector_sizes, resistor_model, coeff
         "idet_v": idet_v,
         "m9_na": i_m9 * 1e9,
         "window_sink_na": window_current * 1e9,
-        "spare_na": spare_current * 1e9,
+        "tail_na": tail_current * 1e9,
         "rail_na": rail_current * 1e9,
         "vsw_v": vsw,
         "voff_v": voff,
         "lx_deep_v": lx_deep,
         "vsw_bound_v": bias["oxide_limit_v"] + lx_deep,
         "lx_high_v": lx_high,
-        "reference_change_pct": 100 * (high - low) / spare_current,
+        "reference_change_pct": 100 * (high - low) / tail_current,
         "mismatch_pct": 100 * total,
         "bias_idd_ua": (state["core"]["reference"] + state["core"]["narrow"] + sink_current + rail_current) * 1e6,
         "budget_ua": (state["core"]["reference"] + state["core"]["narrow"] + sink_current + rail_current
-                      + detector_current + i_m9 + 2 * spare_current) * 1e6,
+                      + detector_current + i_m9 + 2 * tail_current) * 1e6,
     }
     figures.update({f"mismatch_{name}_pct": 100 * term for name, term in terms.items()})
     return figures

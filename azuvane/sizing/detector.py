@@ -441,6 +441,8 @@ def evaluate(sizes, tables, corner, specs, iload, feed, supply=True):
         "vb_kick_mv": (value(tables.nmos, m10, "cgg", vgs_clamp, vdetec - top, top) * (vdd - vclamp)
                        / capacitance(tables.passives, sizes["cb"]) * 1e3),
         "m10_vgs_clamp_v": vgs_clamp,
+        # What M10 removes for each second more of undershoot, which the clamp's leak is set against.
+        "m10_rate_ua": (0.5 * k_prime * ratio * (vgs_clamp - vt) ** 2 - tail_a) * 1e6,
         "k_prime_ua_per_v2": k_prime * 1e6,
         "vt_v": vt,
         "edge_charge_fc": edges * 1e15,

@@ -110,8 +110,15 @@ DETECTOR = (
 BIAS = (
     "core_p", "core_p_diode", "core_n", "core_n_wide", "core_resistor",
     "startup_leak", "startup_sense", "startup_pull", "startup_cap",
-    "sink_source", "sink_diode", "detector_sink", "window_sink", "spare_sink_1", "spare_sink_2",
+    "sink_source", "sink_diode", "detector_sink", "window_sink", "tail_sink_1", "tail_sink_2",
     "rail_source", "rail_top", "rail_bottom", "rail_cap",
+    "level_sink", "level_replica", "clamp_replica", "preset_replica", "preset_pull", "clamp",
+    "detec_switch", "middle_switch", "pd_switch",
+    "por_source", "por_reset", "por_cap", "por_inverter_p", "por_inverter_n", "por_latch",
+    "edge_inverter_p", "edge_inverter_n", "edge_delay_p", "edge_delay_n", "edge_cap",
+    "idle_source", "idle_cap", "idle_reset", "idle_reset_late",
+    "idle_sense_p", "idle_sense_n", "idle_buffer_p", "idle_buffer_n",
+    "release_p_idle", "release_p_por", "release_n_idle", "release_n_por",
 )
 
 # DELAY GENERATOR DEVICES
@@ -123,4 +130,12 @@ DELAY_GENERATOR = (
     "inverter4_p", "inverter4_n",
 )
 
-CELLS = {"bias": BIAS, "detector": DETECTOR, "delay_generator": DELAY_GENERATOR}
+# AVERAGING FILTER DEVICES
+AVERAGING_FILTER = tuple(
+    f"{section}_{part}"
+    for section in ("first", "second")
+    for part in ("input", "feedback", "input_resistor", "feedback_resistor", "mirror_diode", "mirror_out", "cap")
+)
+
+CELLS = {"bias": BIAS, "detector": DETECTOR, "delay_generator": DELAY_GENERATOR,
+         "averaging_filter": AVERAGING_FILTER}
