@@ -61,6 +61,8 @@ def add_arguments(parser):
     parser.add_argument("--filter-mismatch-bench", default="benches/filter_mismatch.sp")
     parser.add_argument("--preset-bench", default="benches/preset.sp")
     parser.add_argument("--samples", type=int, default=40, help="mismatch samples, seeds 1 to N")
+    parser.add_argument("--rows", choices=("all", "detector"), default="all",
+                        help="detector: the detector bench's rows alone, as the balance-factor fault needs")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--limits", default=str(spice.LIMITS))
     parser.add_argument("--out", default="build/compare")
@@ -288,6 +290,10 @@ def compare(args):
         square_law_ua, table_ua = predicted[load][FIT_FIGURE]
         rows.append(judge(row_name("fit_check", load), load, square_law_ua, table_ua, listed))
         deep = measured(found, DEEP_FIGURE, row_name(DEEP_FIGURE, None, "bias"), folder)
+
+    # The balance-factor fault needs the detector's rows alone (finding N1).
+    if args.rows == "detector":
+        return rows, ["rows: the detector bench's alone; bias, delay, filter and preset rows not run"]
 
     # BIAS BENCH AND MISMATCH
     folder = Path(args.out) / f"{corner.name}_bias"

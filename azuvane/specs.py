@@ -71,6 +71,7 @@ PRESET_KEYS = {
     "idle_us": float,
     "supply_ramp_us": float,
     "startup_limit_us": float,
+    "phase_margin_limit_deg": float,
     "model_periods": int,
     "settle_tolerance_pct": float,
     "least_dead_time_ns": float,

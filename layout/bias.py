@@ -38,6 +38,8 @@ SEGMENT_CLEAR = 1.1
 TOP_SPACE = 1.8
 # LU.a asks for an NWell tie within 20 um of every P+ Activ in the well.
 LATCH_UP = 19.0
+# TGO.e: ThickGateOx pieces that do not merge stand at least 0.86 um apart.
+OXIDE_SPACE = 0.86
 PLATE_SPACE = 0.6
 DROP = 0.82
 
@@ -308,6 +310,37 @@ block_right = max(pmos_track_x[PMOS_TRACKS[-1]] + 0.5, kick_x + 0.5,
                   max(device.channel.right for device in rails.values()) + 0.8)
 core_bus_left = block_right
 
+# POWER-ON RESET
+
+# por_reset stands over the ramp sources, left of the por_ramp riser, and takes VSS from the core
+# pair's tap column. kick rises to its gate on Metal2 over that column, between the VSW track and
+# the degeneration line. Its oxide clears the ramps' by TGO.e, which also clears their well.
+reset_cell = transistor("por_reset")
+ramp_oxide_top = max(box.top for device in ramps for box in device.boxes("ThickGateOx"))
+reset_bottom = ramp_oxide_top + OXIDE_SPACE + active(reset_cell).bottom - largest(reset_cell, "ThickGateOx").bottom
+por_riser_x = ramp_drains["por_ramp"][0]
+reset = row(top, [reset_cell], por_riser_x - TRACK - active(reset_cell).width(), reset_bottom, ROW_GAP)[0]
+if reset.channel.left < pmos_left:
+    raise ValueError("por_reset: its channel reaches left past the ramp sources, onto their well tap")
+ramp_strip, vss_strip = outer_strips(reset)
+reach(top, vss_strip, core_bus_left + TAP / 2)
+
+# por_ramp
+por_ramp_y = reset.channel.bottom - 0.45
+stub(top, ramp_strip, por_ramp_y)
+top.via(ramp_strip.center().x, por_ramp_y)
+top.wire("Metal2", ramp_strip.center().x, por_ramp_y, por_riser_x, por_ramp_y)
+
+# kick
+reset_bar = reset.gate_bar()
+reset_gate_x, reset_gate_y = reset_bar.center().x, reset_bar.center().y
+kick_riser_x = core_bus_left + TAP / 2
+top.via(reset_gate_x, reset_gate_y, "Metal1", "Metal3")
+top.wire("Metal3", reset_gate_x, reset_gate_y, kick_riser_x, reset_gate_y)
+for y in (kick_y, reset_gate_y):
+    top.via(kick_riser_x, y, "Metal2", "Metal3")
+vertical(kick_riser_x, kick_y, reset_gate_y)
+
 # CORE PAIR AND START-UP ROW
 
 core_order = ordered(CORE)
@@ -466,8 +499,8 @@ for group, bus in ((pmos, pmos_bus), (ramps, ramp_bus)):
 
 # TAPS
 
-# The band's VSS rail runs over the mirror, the ramp sources, the core pair and the resistor.
-band_bottom = max(nmos[-1].channel.top + TAP_CLEAR, ramp_top + TAP_CLEAR, top_strip)
+# The band's VSS rail runs over the mirror, the ramp sources, por_reset, the core pair and the resistor.
+band_bottom = max(nmos[-1].channel.top + TAP_CLEAR, ramp_top + TAP_CLEAR, reset.channel.top + TAP_CLEAR, top_strip)
 # ties of the PMOS block
 strips = []
 for bottom in (strip_bottom, second_strip):

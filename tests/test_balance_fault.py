@@ -31,7 +31,7 @@ def test_dropped_half_is_a_miss(tmp_path):
 
     # python -m runs the copy's package, since the working folder comes first on the path.
     result = subprocess.run(
-        [str(PYTHON), "-m", "azuvane", "compare", "--schematic"],
+        [str(PYTHON), "-m", "azuvane", "compare", "--schematic", "--rows", "detector"],
         cwd=copy,
         capture_output=True,
         text=True,

@@ -22,14 +22,32 @@ BIAS_COMPARED = ("reference_na", "vsw_v", "m11_vgs_deep_v", "mismatch_pct")
 BIAS_PREDICTED = {"reference_na": 1000.0, "vsw_v": 2.2, "m11_vgs_deep_v": 3.5, "mismatch_pct": 4.0}
 BIAS_LOG = """reference_na = 1010
 vsw_v = 2.21
+preset_drop_v = 0.86
 """
 DELAY_COMPARED = ("delay_3_ns", "idd_ua")
 DELAY_PREDICTED = {"delay_3_ns": 5.5, "idd_ua": 0.6}
 DELAY_LOG = """delay_3_ns = 5.4
 idd_ua = 0.65
 """
-# Three samples at 48, 50 and 52 nA give a sigma over mean of 4 %.
+FILTER_COMPARED = ("fc_khz", "atten_db", "slew_v_per_us", "offset_sigma_mv")
+FILTER_PREDICTED = {"fc_khz": 72.0, "atten_db": 38.0, "slew_v_per_us": 0.45, "offset_sigma_mv": 4.0}
+FILTER_LOG = """fc_khz = 78
+atten_db = 37.3
+slew_v_per_us = 0.43
+"""
+PRESET_COMPARED = ("preset_drop_v", "preset_delay_ns")
+PRESET_PREDICTED = {"preset_drop_v": 0.85, "preset_delay_ns": 11.5}
+PRESET_LOG = """preset_delay_ns = 11.9
+first_error_mv = 0.4
+restart_error_mv = 0.4
+held_over_mv = -32
+held_delay_ns = 9.6
+"""
+LOOP_PREDICTED = {"startup_us": 7.5, "least_dead_ns": 5.3, "settled_dead_ns": 5.7}
+# Three samples at 48, 50 and 52 nA give a sigma over mean of 4 %, and three offsets at -4, 0 and
+# 4 mV a sigma of 4 mV.
 SAMPLES = (48.0, 50.0, 52.0)
+OFFSETS = (-4.0, 0.0, 4.0)
 
 
 class SizesError(Exception):
@@ -47,6 +65,11 @@ def project(tmp_path, monkeypatch, capsys):
         bias_predicted=dict(BIAS_PREDICTED),
         delay_predicted=dict(DELAY_PREDICTED),
         delay_log=DELAY_LOG,
+        filter_predicted=dict(FILTER_PREDICTED),
+        filter_log=FILTER_LOG,
+        preset_predicted=dict(PRESET_PREDICTED),
+        preset_log=PRESET_LOG,
+        offsets=list(OFFSETS),
         fit=(1.0e-6, 1.05e-6),
         log=BENCH_LOG,
         bias_log=BIAS_LOG,
@@ -75,11 +98,14 @@ def project(tmp_path, monkeypatch, capsys):
 
     def predict_all(tables, corners, specs, sizes, judged=True):
         assert (sizes, tables["tt"], list(corners), judged) == (
-            {"bias": "bias sizes", "detector": "detector sizes", "delay_generator": "delay_generator sizes"},
+            {"bias": "bias sizes", "detector": "detector sizes", "delay_generator": "delay_generator sizes",
+             "averaging_filter": "averaging_filter sizes"},
             "tables tt", ["tt"], False)
         detector = {f"tt@{load}A": state.predict(load) for load in (0.1, 0.6)}
         return {"bias": {"tt": dict(state.bias_predicted)}, "detector": detector,
-                "delay": {"tt": dict(state.delay_predicted)}}, []
+                "delay": {"tt": dict(state.delay_predicted)}, "filter": {"tt": dict(state.filter_predicted)},
+                "preset": {"tt": dict(state.preset_predicted)},
+                "loop": {f"tt@{load}A": dict(LOOP_PREDICTED) for load in (0.1, 0.6)}}, []
 
     def fit_check(sizes, tables, corner, specs, iload, feed):
         assert feed == ("bias sizes", "feed")
@@ -95,6 +121,12 @@ def project(tmp_path, monkeypatch, capsys):
         if Path(bench).name == "delay.sp":
             assert tuple(wanted) == DELAY_COMPARED
             return spice.figures(state.delay_log)
+        if Path(bench).name == "filter_ac.sp":
+            return spice.figures(state.filter_log)
+        if Path(bench).name == "preset.sp":
+            return spice.figures(state.preset_log)
+        if Path(bench).name == "filter_mismatch.sp":
+            return {"offset_mv": state.offsets[seed - 1]}
         return {"m9_na": state.samples[seed - 1]}
 
     state.predict = lambda load: dict(state.predicted)
@@ -106,6 +138,8 @@ def project(tmp_path, monkeypatch, capsys):
         "azuvane.sizing.detector": {"fit_check": fit_check, "COMPARED": COMPARED},
         "azuvane.sizing.bias": {"COMPARED": BIAS_COMPARED, "feed": lambda sizes, figures: (sizes, "feed")},
         "azuvane.sizing.delay": {"COMPARED": DELAY_COMPARED},
+        "azuvane.sizing.filter": {"COMPARED": FILTER_COMPARED},
+        "azuvane.sizing.preset": {"COMPARED": PRESET_COMPARED},
         "azuvane.size": {"predict_all": predict_all},
     }
     for name, attributes in stubs.items():
@@ -121,12 +155,15 @@ def project(tmp_path, monkeypatch, capsys):
     bias_netlist.write_text("* stands in for the bias netlist\n")
     delay_netlist = tmp_path / "delay_generator.spice"
     delay_netlist.write_text("* stands in for the delay generator netlist\n")
+    filter_netlist = tmp_path / "averaging_filter.spice"
+    filter_netlist.write_text("* stands in for the filter netlist\n")
     state.pending = tmp_path / "pending"
     argv = [
         "--schematic",
         "--netlist", str(netlist),
         "--bias-netlist", str(bias_netlist),
         "--delay-netlist", str(delay_netlist),
+        "--filter-netlist", str(filter_netlist),
         "--samples", str(len(SAMPLES)),
         "--bench", str(ROOT / "benches" / "detector.sp"),
         "--limits", str(ROOT / "signoff" / "deadtime.limits.toml"),
@@ -224,14 +261,18 @@ def test_all_rows_met_pass(project):
     assert "detector.balance_ns@0.1A" in out and "detector.fit_check@0.6A" in out
     assert "extracted: not run" in out
     assert "delay.delay_3_ns" in out and "delay.idd_ua" in out
-    assert out.splitlines()[-1] == "compare: all 14 rows OK"
+    assert out.splitlines()[-1] == "compare: all 20 rows OK"
     assert [(folder.name, parameters) for folder, parameters in project.runs][:3] == [
         ("tt_0.1A", {"iload": 0.1}),
         ("tt_0.6A", {"iload": 0.6}),
         ("tt_bias", None),
     ]
-    assert sorted(folder.name for folder, _ in project.runs[3:-1]) == ["seed_1", "seed_2", "seed_3"]
-    assert project.runs[-1] == (project.runs[-1][0], None) and project.runs[-1][0].name == "tt_delay"
+    names = [folder.name for folder, _ in project.runs]
+    assert sorted(names[3:6]) == ["seed_1", "seed_2", "seed_3"]
+    assert names[6:8] == ["tt_delay", "tt_filter"]
+    assert sorted((folder.parent.name, folder.name) for folder, _ in project.runs[8:11]) == [
+        ("filter_mismatch", f"seed_{seed}") for seed in (1, 2, 3)]
+    assert names[11:] == ["tt_preset"]
 
 
 def test_unlisted_miss_fails(project):
@@ -365,3 +406,63 @@ def test_missing_deep_gate_figure_fails(project):
     code, _, err = project.compare()
     assert code == 2
     assert "printed no m11_vgs_deep_v" in err
+
+
+# FILTER AND PRESET ROWS
+def test_filter_and_preset_rows_printed(project):
+    code, out, _ = project.compare()
+    assert code == 0
+    rows = {line.split()[0]: line.split() for line in out.splitlines() if line.startswith(("filter.", "preset."))}
+    assert rows["filter.fc_khz"] == ["filter.fc_khz", "-", "72", "78", "-7.69", "OK"]
+    assert rows["filter.offset_sigma_mv"] == ["filter.offset_sigma_mv", "-", "4", "4", "+0.00", "OK"]
+    assert rows["preset.preset_drop_v"] == ["preset.preset_drop_v", "-", "0.85", "0.86", "-1.16", "OK"]
+    assert rows["preset.preset_delay_ns"] == ["preset.preset_delay_ns", "-", "11.5", "11.9", "-3.36", "OK"]
+    assert "tt@0.1A: start-up 7.50 us, least dead time 5.30 ns, settled 5.70 ns" in out
+    assert "preset bench at tt: preset_delay_ns = 11.9" in out
+
+
+def test_filter_row_just_past_the_limit(project):
+    project.filter_predicted["slew_v_per_us"] = 0.43 * 1.151
+    code, out, _ = project.compare()
+    assert code == 1
+    assert [line.split()[-1] for line in out.splitlines() if line.startswith("filter.slew")] == ["MISS"]
+
+
+def test_offset_sigma_just_inside_the_limit(project):
+    project.filter_predicted["offset_sigma_mv"] = 4.0 * 0.851
+    code, out, _ = project.compare()
+    assert code == 0
+
+
+def test_missing_preset_figure_fails(project):
+    project.preset_log = PRESET_LOG.replace("held_delay_ns = 9.6\n", "")
+    code, _, err = project.compare()
+    assert code == 2
+    assert "printed no held_delay_ns" in err
+
+
+def test_missing_filter_figure_fails(project):
+    project.filter_log = FILTER_LOG.replace("atten_db = 37.3\n", "")
+    code, _, err = project.compare()
+    assert code == 2
+    assert "printed no atten_db" in err
+
+
+def test_missing_preset_level_fails(project):
+    project.bias_log = BIAS_LOG.replace("preset_drop_v = 0.86\n", "")
+    code, _, err = project.compare()
+    assert code == 2
+    assert "printed no preset_drop_v" in err
+
+
+def test_detector_rows_alone(project):
+    code, out, _ = project.compare(extra=("--rows", "detector"))
+    assert code == 0
+    assert [folder.name for folder, _ in project.runs] == ["tt_0.1A", "tt_0.6A"]
+    assert not [line for line in out.splitlines() if line.startswith(("bias.", "delay.", "filter.", "preset."))]
+    assert "bias, delay, filter and preset rows not run" in out
+
+
+def test_unknown_row_set_fails(project):
+    with pytest.raises(SystemExit):
+        project.compare(extra=("--rows", "filter"))

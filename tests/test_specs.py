@@ -41,7 +41,7 @@ BROKEN = [
     ("operating_point.toml", "iloads_a = [0.1, 0.6]", "iloads_a = []", "iloads_a"),
     ("operating_point.toml", "units = 1\n", "units = 1.5\n", "is not a count"),
     ("operating_point.toml", "fingers = 1000\n", "fingers = 0\n", "is not a count"),
-    ("detector.toml", "cdetec_pf = 2.0", "cdetec_pf = = 2.0", "detector.toml"),
+    ("detector.toml", "cdetec_pf = 1.5", "cdetec_pf = = 2.0", "detector.toml"),
     ("bias.toml", "oxide_limit_v = 3.63", "oxide_limit_v = 3.63 V", "bias.toml"),
     ("bias.toml", "mismatch_limit_pct = 5.0", 'mismatch_limit_pct = "5"', "is not a number"),
     ("bias.toml", "bond_mohm = 50.0", "", "missing key bond_mohm"),

@@ -51,6 +51,8 @@ RESISTOR_KIND = "rppd"
 RESISTOR_WIDTH_UM = 0.5
 RESISTOR_SEGMENTS = 20
 RAIL_LENGTH_UM = 1.0
+RAIL_STEPS = 20
+RAIL_STEP = 0.01
 START = {"resistor_um": 60.0, "rail_um": 3.0, "rail_cap_um": 15.0}
 # Transistors of the chain from the reference to M9 whose mismatch sigma(I_M9) counts. The
 # cascodes M6 and M8 move I_M9 by far less and are left out, and so is core_n_wide, a follower
@@ -459,8 +461,17 @@ def size(tables_by_corner, corners, specs, detector_sizes, models):
     if headroom(rail_um) < 0:
         rail_um = rail_device(rail_um + 0.01 * rail_device(rail_um)["fingers"])["width_um"]
 
-    sizes = assemble(resistor_um, rail_um, START["rail_cap_um"])
-    predicted = {name: figures(sizes, name) for name in corners}
+    # The search reads pbias from the start's sizes, so the full prediction may still sit a fraction
+    # of a millivolt inside the margin. The rail then widens by a percent at a time.
+    for _ in range(RAIL_STEPS):
+        sizes = assemble(resistor_um, rail_um, START["rail_cap_um"])
+        predicted = {name: figures(sizes, name) for name in corners}
+        room = {name: found["vsw_bound_v"] - found["vsw_v"] for name, found in predicted.items()}
+        if room[worst(room, "min")] >= bias["rail_margin_mv"] * 1e-3:
+            break
+        rail_um = rail_device(rail_um * (1 + RAIL_STEP))["width_um"]
+    else:
+        raise SizingError(f"the rail's margin is not met within {RAIL_STEPS} steps of its width")
     # The opening edge at the heaviest load of the detector bench, where Lx falls furthest.
     heavy = max(specs.point["iloads_a"])
     charge = {name: rail_charge(tables_by_corner[name], detector_sizes, predicted[name]["vsw_v"],

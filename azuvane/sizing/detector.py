@@ -442,7 +442,7 @@ def evaluate(sizes, tables, corner, specs, iload, feed, supply=True):
                        / capacitance(tables.passives, sizes["cb"]) * 1e3),
         "m10_vgs_clamp_v": vgs_clamp,
         # What M10 removes for each second more of undershoot, which the clamp's leak is set against.
-        "m10_rate_ua": (0.5 * k_prime * ratio * (vgs_clamp - vt) ** 2 - tail_a) * 1e6,
+        "m10_rate_ua": (k_prime * ratio * (vgs_clamp - vt) ** 2 / 2 - tail_a) * 1e6,
         "k_prime_ua_per_v2": k_prime * 1e6,
         "vt_v": vt,
         "edge_charge_fc": edges * 1e15,

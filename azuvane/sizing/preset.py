@@ -199,9 +199,11 @@ def regulated(case, sizes, tables, vdd, gate, curve, period):
 # START-UP
 
 def section_step(level, target, gm_eff, tail_a, cap_f, step):
-    """One step of a degenerated follower: linear in its input difference up to its tail current."""
-    current = max(-tail_a, min(tail_a, gm_eff * (target - level)))
-    return level + current / cap_f * step
+    """One step of a degenerated follower: an exact first-order approach while its input difference
+    stays in the linear range, a slew at its tail current beyond, whichever moves less."""
+    linear = (target - level) * -math.expm1(-gm_eff * step / cap_f)
+    slew = math.copysign(tail_a * step / cap_f, target - level)
+    return level + (linear if abs(linear) < abs(slew) else slew)
 
 
 def startup(case, preset_figures, filter_figures, sizes, tables, vdd, curve, specs, open_s):
@@ -273,6 +275,7 @@ def limit_problems(predicted, loop_predicted, balances, preset_specs):
     problems += over_limits(loop_predicted, (
         ("startup_us", "max", preset_specs["startup_limit_us"], "the predicted start-up"),
         ("least_dead_ns", "min", preset_specs["least_dead_time_ns"], "the least dead time during start-up"),
+        ("phase_margin_deg", "min", preset_specs["phase_margin_limit_deg"], "the loop's phase margin"),
     ))
     return problems
 
