@@ -5,8 +5,9 @@ The dead-time controller regulates the dead time of the Lx falling edge by watch
 undershoot on Lx. The cells are sized and checked at the five locked corners (PVT). This note
 covers the parts built so far: the undershoot detector with its
 on-off switch, which sets the regulated undershoot time by a charge balance on C_detec, the
-bias cell, which feeds the detector its currents and the switch rail, and the delay generator,
-which turns v_pd into the delay of the Q2 turn-on.
+bias cell, which feeds the detector its currents and the switch rail and holds the power-on
+preset, the averaging filter, which carries v_detec to v_pd, and the delay generator, which
+turns v_pd into the delay of the Q2 turn-on.
 
 Detector
 --------
@@ -173,8 +174,8 @@ Bias cell
 ---------
 
 The bias cell holds a self-biased reference of about 1 uA and copies it to each consumer. It
-also makes the switch rail V_SW and M11's rest level V_OFF. The power-on preset of the
-architecture's bias block comes with the filter.
+also makes the switch rail V_SW and M11's rest level V_OFF, and holds the power-on preset and
+the wind-up clamp, which the section Power-on preset below describes.
 
 Ports
 ~~~~~
@@ -199,14 +200,22 @@ Ports
      - sinks the window one-shot's current, about 1 uA
    * - ITAIL1, ITAIL2
      - output
-     - sink about 1 uA each for the filter's OTAs. Until the filter exists the benches tie them
-       to a supply, and the current budget counts them.
+     - the tails of the filter's two OTAs, about 1 uA each
    * - VSW
      - output
-     - the switch rail, about 2.2 V at tt
+     - the switch rail, about 2.1 V at tt
    * - VOFF
      - output
-     - M11's rest level, about 1.3 V at tt
+     - M11's rest level, about 1.2 V at tt
+   * - PWM
+     - input
+     - the converter's PWM, whose falling edges release the preset
+   * - VDETEC
+     - inout
+     - v_detec, which the preset switch holds at the level and the clamp keeps at or below it
+   * - VMID, VPD
+     - inout
+     - the two filter nodes, which the preset switches hold at the level
 
 Circuit
 ~~~~~~~
@@ -239,6 +248,27 @@ Circuit
      - rail_source feeds the reference into two diode-connected NMOS in series. rail_bottom is
        long and narrow and gives V_OFF, rail_top is wide and short and sits on it, and V_SW is
        the top of the stack. rail_cap (C_SW) decouples V_SW.
+   * - preset level and clamp
+     - level_sink, level_replica, clamp_replica, preset_replica, preset_pull, clamp
+     - level_sink draws half the reference through the replica of the starving PMOS and
+       clamp_replica below it, which set the level and clamp_gate. preset_replica and preset_pull
+       repeat the pair on the node ``preset``. clamp holds v_detec at or below the level.
+   * - preset switches
+     - detec_switch, middle_switch, pd_switch
+     - PMOS switches from v_detec, v_mid and v_pd to ``preset``, closed while ``release`` is low
+   * - power-on pulse
+     - por_source, por_reset, por_cap, por_inverter_p, por_inverter_n, por_latch
+     - por_cap charges from pbias after the start-up's kick has ended, and ``por`` stays high
+       until it crosses the inverter's threshold
+   * - PWM activity
+     - edge_inverter_p, edge_inverter_n, edge_delay_p, edge_delay_n, edge_cap, idle_reset,
+       idle_reset_late, idle_source, idle_cap, idle_sense_p, idle_sense_n, idle_buffer_p,
+       idle_buffer_n
+     - each PWM falling edge drains idle_ramp for a few nanoseconds, and idle_source brings it
+       back to VDD within a few periods once PWM stops
+   * - release
+     - release_p_idle, release_p_por, release_n_idle, release_n_por
+     - ``release`` = NOR(idle, por) drives the three switches
 
 The reference falls when hot on purpose. M10's current at the clamp falls by about four times
 from -40 C to 125 C, and the balance follows I_M9 over that current. A beta multiplier's current
@@ -261,8 +291,9 @@ attempts below).
 Sizes
 ~~~~~
 
-The sizer sets the core resistor's length, the width of rail_top and C_SW. Every other device is
-a fixed choice in the sizer's table of hand-chosen devices.
+The sizer sets the core resistor's length, the width of rail_top, C_SW, the width of the two
+level replicas and the sides of por_cap and idle_cap. Every other device is a fixed choice in
+the sizer's tables of hand-chosen devices.
 
 .. list-table::
    :header-rows: 1
@@ -278,13 +309,84 @@ a fixed choice in the sizer's table of hand-chosen devices.
    * - sink_diode, detector_sink, window_sink, tail_sink_1, tail_sink_2
      - four, one, four, four and four units of 2 um by 8 um
    * - rail_top
-     - 9.94 um by 1 um
+     - 10.1 um by 1 um in two fingers
    * - rail_bottom
      - 0.5 um by 8 um
    * - rail_cap
      - MIM, 16.5 um square
    * - startup_leak, startup_sense, startup_pull, startup_cap
      - 10 um by 0.5 um, 0.3 um by 4 um, 0.3 um by 4 um, MIM 5 um square
+   * - level_sink
+     - two units of 2 um by 8 um in the output mirror
+   * - level_replica, preset_replica
+     - 0.6 um by 1 um, the starving PMOS's length
+   * - clamp_replica, preset_pull, clamp
+     - five, five and one units of 1 um by 2 um
+   * - detec_switch, middle_switch, pd_switch
+     - 1 um by 0.5 um
+   * - por_source, idle_source
+     - 0.3 um by 8 um
+   * - por_cap, idle_cap, edge_cap
+     - MIM, 8.59 um, 15.89 um and 4 um square
+   * - idle_reset, idle_reset_late, edge_delay_n
+     - 4 um by 0.5 um, 4 um by 0.5 um, 0.3 um by 8 um
+   * - the remaining logic
+     - 0.3 um to 1 um wide, 0.5 um to 2 um long
+
+Power-on preset
+---------------
+
+Starting from v_pd at VDD, the loop overshoots and its dead time dips to near 0 ns on the way in
+(finding B1). The bias cell therefore holds v_detec and both filter nodes at one level until the
+loop has edges to work with, and clamps v_detec at the same level while PWM runs, so that
+reversed inductor current after a load step cannot wind the loop up (cases R1 and R2, finding
+F2).
+
+Level
+~~~~~
+
+level_replica is a diode-connected copy of the starving PMOS, the same length and a width that
+puts it at the starving PMOS's current density for the preset's delay. level_sink draws half the
+reference through it, so the level sits a V_SG of the starving PMOS below VDD and the delay at
+the level follows the reference, C_cap and Inv2's threshold as the regulated delay does.
+clamp_replica, five units of 1 um by 2 um with its well on VDD, stands below it and sets
+clamp_gate.
+
+The preset node repeats the pair. preset_replica pulls it up and preset_pull, five units on
+clamp_gate, pulls it down, so the node sits at the level with the same current and either device
+turns hard on when the switches connect it to nodes a volt away. clamp_gate stays where the
+first chain put it, since no switch touches that chain.
+
+The clamp is one unit on clamp_gate from v_detec to VSS. With v_detec at the level it carries a
+fifth of level_sink's current, a tenth of the reference, which is twice I_M9. With Lx held high
+M10 removes nothing, and v_detec settles where the clamp carries I_M9, about n U_T ln 2 below
+the level. Below the level the clamp's current falls by e for every n U_T, about 35 mV to 45 mV,
+and the sizer counts what it still carries at the regulated v_detec in the balance (Preset
+sizing below).
+
+Hold and release
+~~~~~~~~~~~~~~~~
+
+Three PMOS switches connect v_detec, v_mid and v_pd to the preset node while ``release`` is
+low. ``release`` is NOR(idle, por):
+
+- ``por`` is high from the supply ramp until por_cap, charged from pbias, crosses its inverter's
+  threshold, 1.6 us to 3.7 us after the ramp starts on the schematic. The start-up's kick drives
+  pbias far down, which would fill por_cap at once, so por_reset holds the ramp at ground while
+  kick is high. por_latch pulls the ramp to VDD as soon as ``por`` starts to fall, which keeps the
+  inverter out of its crowbar region.
+- ``idle`` follows idle_ramp, whose capacitor returns to VDD, so it starts the ramp idle.
+  idle_source brings it back to VDD within about 5 us once PWM stops. Each PWM falling edge
+  drains it through idle_reset and idle_reset_late in series while pwm_low is high and pwm_late
+  has not yet fallen, a pulse of 2.5 ns to 8 ns set by edge_delay_n and edge_cap. The first
+  drawing had 0.5 um reset devices and a 0.3 um by 4 um edge_delay_n, and a pulse drained only
+  0.7 V of idle_ramp, so the preset held for several periods after PWM started and idle_sense
+  drew crowbar current in between. The reset devices are now 4 um wide and edge_delay_n 8 um long,
+  and the sizer holds the pulse's charge above that of idle_cap at VDD.
+
+The preset therefore holds from the supply ramp until the first PWM falling edge after the
+power-on pulse, and holds again whenever PWM stops for a few periods. In normal running idle_ramp
+climbs about 0.2 V to 0.4 V between falling edges and stays far below idle_sense's threshold.
 
 Delay generator
 ---------------
@@ -383,19 +485,106 @@ side. The logic is a fixed choice in the sizer's table of hand-chosen devices.
    * - inverter4_p, inverter4_n
      - 2 um by 0.5 um, 1 um by 0.5 um
 
+Averaging filter
+----------------
+
+The averaging filter carries v_detec to v_pd through two first-order gm-C sections. Each is a
+unity-gain OTA follower with its capacitor returned to VDD, like C_detec, so a supply step moves
+every node of the filter with the supply and the starving PMOS sees no step in its gate drive.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - use
+   * - VDD
+     - supply
+     - core supply and the return of both capacitors
+   * - VSS
+     - supply
+     - ground and the body of every NMOS
+   * - VDETEC
+     - input
+     - the first section's input
+   * - VMID
+     - inout
+     - between the sections, held at the preset level by the bias cell while the preset holds
+   * - VPD
+     - output
+     - the second section's output, the starving PMOS's gate
+   * - ITAIL1, ITAIL2
+     - input
+     - the tail nodes, which the bias cell's tail sinks pull at about 1 uA each
+
+Circuit
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices
+     - role
+   * - input pair
+     - first_input, first_feedback (and the second section's)
+     - NMOS, the input's gate on the section's input and the feedback device diode-connected on
+       its output. Each source meets the tail node through its own rppd string.
+   * - degeneration
+     - first_input_resistor, first_feedback_resistor
+     - sixteen rppd segments each, about 500 kOhm at tt
+   * - mirror
+     - first_mirror_diode, first_mirror_out
+     - PMOS, the diode on the input device's drain
+   * - capacitor
+     - first_cap
+     - MIM from the output to VDD
+
+A follower in weak inversion slews at its tail current over C, which with fc fixed is only
+2 pi fc 2 n U_T, about 70 mV/us at 151 kHz. The resistors widen the linear range to about
+I_tail R, half a volt, so the pair carries its whole tail for a step of more than that and each
+section slews at I_tail / C, about 0.45 V/us at tt. rppd is used rather than rhigh because its
+sheet moves by 10 % between the kit's corners and hardly with temperature, while rhigh's falls by
+about a third from -40 C to 125 C and would spread fc over 2.5 times. The NMOS pair's sources
+sit 1 V to 2 V above VSS, so the device tables' body axis runs to 2.5 V.
+
+Sizes
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - size
+   * - first_input, first_feedback
+     - two units of 4 um by 4 um each
+   * - first_mirror_diode, first_mirror_out
+     - two units of 4 um by 8 um each
+   * - first_input_resistor, first_feedback_resistor
+     - sixteen rppd segments of 0.5 um by 61.45 um
+   * - first_cap
+     - MIM, 36.3 um square, 2.0 pF at tt
+
+The second section repeats the first.
+
 Sizing
 ------
 
 ``azuvane size`` reads the operating point (``specs/operating_point.toml``), the detector's
-targets (``specs/detector.toml``), the bias cell's (``specs/bias.toml``) and the delay
-generator's (``specs/delay.toml``), looks every device
+targets (``specs/detector.toml``), the bias cell's (``specs/bias.toml``), the delay
+generator's (``specs/delay.toml``), the filter's (``specs/filter.toml``) and the preset's
+(``specs/preset.toml``), looks every device
 up in the ngspice tables at its real terminal voltages, and writes ``build/sizing/sizes.json``
 and ``build/sizing/predicted.json``, each with a section for each cell. The generators and the
 layouts read the sizes from there. The bias cell is sized first, from the detector's fixed
 devices, and the detector then on what the bias cell feeds it at each corner. The delay
-generator is sized on its own, and its regulated window is then taken from the detector's
-predicted balance. The symbols below are those of ``azuvane/sizing/detector.py``,
-``azuvane/sizing/bias.py`` and ``azuvane/sizing/delay.py``.
+generator is sized on its own, the preset's replicas on the delay generator's equation, and the
+filter on the bias cell's tails. The regulated window is then taken from the detector's predicted
+balance with the clamp's current counted. The symbols below are those of the modules in
+``azuvane/sizing/``.
 
 Device tables
 ~~~~~~~~~~~~~
@@ -657,6 +846,85 @@ tt, large against the 16 fF of gates and junctions on its node. Its hard limits 
 - both ends of the regulated window inside the five points' range at every locked corner,
 - the mean VDD current within the architecture's 2 uA for the delay generator and its logic.
 
+Filter sizing
+~~~~~~~~~~~~~
+
+Each section's tail current comes from the bias cell's tail sink at the tail node's own level,
+and each half of the pair carries half of it. With the input and output at the detector's level,
+a volt below VDD, the sizer solves the pair's source from the table, reads its gm and the
+conductance that moving its source gives (gm + gmb + gds), and writes
+
+    G_m = gm / (1 + (gm + gmb + gds) R)
+
+    fc = G_m / (2 pi C),    H(f) = G_m / (G_m + g_o + j 2 pi f C) for each section
+
+with R the string's resistance from the kit's rppd model at the corner's res section and
+temperature, C the MIM with the feedback device's gate, the mirror output's drain and, after the
+first section, the second section's input gate, and g_o the mirror output's gds. The attenuation
+at 1 MHz, the gain at 10 kHz and the whole filter's corner come from the product of the two
+sections. The slew rate is I_tail / C of the slower section. The input range runs from the
+level at which the tail node keeps 0.2 V to the level at which the pair or the mirror's output
+keeps 0.15 V of drain-source voltage. The offset sigma adds, for each section, the pair's
+threshold mismatch, its mobility mismatch over its gm, the mirror's current mismatch over G_m and
+each string's own mismatch over its drop, and the two sections in quadrature.
+
+C is sized for 0.36 V/us at the corner of least tail current over C, a fifth above the
+0.3 V/us limit, and the strings' length then puts the fastest corner's section at 135 kHz. At
+145 kHz the schematic's filter came out 8 % to 10 % faster than predicted at tt and ff_cold in
+``signoff sim``, and its attenuation at ff_cold 32.8 dB against 34.0 dB predicted. The hard limits are
+
+- each section's fc at most 151 kHz at every locked corner,
+- the attenuation at 1 MHz at least 33 dB at every locked corner, which keeps 3 dB of the
+  specification's 30 dB for extraction,
+- the slew rate at least 0.3 V/us,
+- the regulated window, from the delay generator's prediction, and the preset level inside the
+  input range,
+- the two tails within the architecture's 4 uA.
+
+Preset sizing and start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The level chain is solved from the tables: level_sink's current at sink_gate with its drain on
+clamp_gate, the level a diode V_SG below VDD, clamp_gate a further V_SG below with the well on
+VDD. The delay at the level comes from the delay generator's equation, which the sizer tabulates
+at 36 levels of v_pd from 1.7 V to 0.3 V below VDD and reads between them on a log scale.
+
+The clamp's current I_c at the regulated v_detec shortens the balance. The balance is linear in
+the charge that M10 removes, so
+
+    t_reg = t_u - I_c(v_reg) T_sw / (I_M10,clamp - I_M10,on)
+
+with t_u the detector's balance without the clamp and v_reg the v_pd at which the delay equals
+t_reg. The leak grows with the level that a longer delay needs, so the two are solved together.
+The delay generator's regulated window is then taken at t_reg.
+
+The replicas' width puts the preset's delay at 14 ns at ss_hot. The ceiling is 18 ns, the 20 ns
+limit less the 2 ns chain difference that the delay generator is sized with, and at every corner
+the delay must lie 10 % above the longest t_reg. At 16 ns at ss_hot the start-up model gave
+27.8 us at ss_hot and 0.6 A with a 2 pF C_detec. We lowered the target to 14 ns and C_detec to
+1.5 pF, which raises the loop gain by a third, and the worst start-up came to 17.1 us. The
+phase-margin estimate at the corner of largest gain, ff_cold at 0.1 A, is 59 degrees.
+por_cap and idle_cap are sized for 1.5 us and 5 us at tt.
+
+The start-up model steps the loop once a period from the preset level, with v_detec, v_mid and
+v_pd all at the level at the release. Each period the delay at v_pd sets the dead time, capped
+at the window's open time, and v_detec moves by
+
+    dv = (I_M10,clamp - I_M10,on) (t_u - t_dead) / C_detec - I_c(v_detec) T_sw / C_detec
+
+The two sections then follow in 50 steps a period, each a first-order approach while its input
+difference stays inside G_m / I_tail and a slew at I_tail / C beyond. The run lasts 80 periods.
+Start-up ends with the last period whose dead time lies outside 10 % of the mean of the last three,
+counted from the supply ramp's start with the release at the ramp's 1 us plus the power-on pulse.
+A run that has not settled five periods before its end fails. The model also gives the loop gain
+a period at the settled level, K = (I_M10,clamp - I_M10,on) (d t_delay / d v_pd) / C_detec, and
+a phase-margin estimate, 90 degrees less the two sections' phase and half a period of sampling at
+the crossover K f_sw.
+
+The hard limits are the preset's ceiling and floor above, a start-up of at most 20 us and a dead
+time of at least 1 ns on the way in at every locked corner and load, a phase margin of at least
+55 degrees, and a reset pulse whose charge exceeds idle_cap's at VDD.
+
 Benches
 -------
 
@@ -670,8 +938,10 @@ time, then at -i_L R_on until the PWM rising edge, dips to the clamp voltage for
 rising-edge dead time and returns to VDD. The clamp and tail levels come from a 10 mm Q2 of
 1000 fingers of 10 um (sg13_hv_nmos, L = 0.45 um) in the bench, off for the clamp and on for the
 tail, carrying the peak inductor current of the falling edge at 0.1 A and at 0.6 A. A third Q2
-carries the load step's 0.9 A through a 50 mOhm PGND bond. The bias cell's spare outputs draw
-from a source of their own, so the bench's VDD current holds the two cells alone.
+carries the load step's 0.9 A through a 50 mOhm PGND bond. The bias cell's tail outputs draw
+from a source of their own, so the bench's VDD current holds the two cells alone. The bias
+cell's VDETEC, VMID and VPD sit on a node of their own, so the preset's switches and its clamp
+leave the held v_detec alone and the balance is the detector's.
 
 A source holds v_detec 1 V below VDD through a switch, so the net charge into it over one
 period measures the balance. Two further runs put the switch through its hard cases: the
@@ -728,7 +998,8 @@ Bias bench
 ~~~~~~~~~~
 
 The bias bench runs the bias cell alone. IDET sinks into a source 1.1 V below VDD, IWIN into
-1.5 V and the spare outputs into VDD through ammeters. An operating point gives the levels, two
+1.5 V and the tail outputs into VDD through ammeters. PWM stays low, so the preset holds, and
+VDETEC, VMID and VPD are left open at the preset level. An operating point gives the levels, two
 more at 2.97 V and 3.63 V at the corner's process and temperature give the line change, and two
 transient runs ramp the supply from 0 V in 1 us and in 100 us.
 
@@ -750,9 +1021,62 @@ transient runs ramp the supply from 0 V in 1 us and in 100 us.
    * - startup_1us_us, startup_100us_us
      - the time from the start of the ramp at which reference_na last crosses 95 % of its
        final value
+   * - preset_drop_v
+     - VDD less v_detec, which the closed switch holds at the preset level
+   * - por_end_us
+     - the time from the start of the 1 us ramp at which ``por`` last falls through VDD/2
 
 The start-up runs use a step cap of 5 ns and 50 ns with reltol 1e-4. On the schematic at tt the
 same runs with a 1 ns cap gave 0.460 us and 52.480 us, within a nanosecond of the capped runs.
+
+Filter bench
+~~~~~~~~~~~~
+
+The filter bench runs the bias cell and the filter together. The bias cell's tails feed the two
+OTAs, the filter has a supply source of its own so that its current is read alone, and PWM stays
+low with the preset switches on a node of their own. v_detec comes from a source a volt below VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - how it is measured
+   * - offset_mv
+     - v_pd less v_detec at the operating point
+   * - idd_ua
+     - the filter's own VDD current
+   * - atten_db, gain_10k_db
+     - ``.ac`` from v_detec to v_pd, the loss at 1 MHz and the gain at 10 kHz
+   * - fc_khz
+     - where the gain falls 3 dB below that at 10 kHz
+   * - slew_v_per_us
+     - the least of four rates, each over the first 10 % to 40 % of a 1 V step, where the pair
+       carries its whole tail: the first section's output for a step of v_detec from 1.5 V to
+       0.5 V below VDD and back, and the second's for the same step forced onto v_mid through
+       1 Ohm in a second run
+
+The transient runs take a 20 ns step cap. At tt on the schematic the slew rate came out
+0.447201 V/us with it and 0.447181 V/us with a 1 ns cap. The filter mismatch bench is the same
+circuit at its operating point alone, run at seeds 1 to 40 by ``compare --schematic`` for the
+offset's sigma.
+
+Preset bench
+~~~~~~~~~~~~
+
+The preset bench runs the bias cell, the detector, the filter and the delay generator together,
+with v_pd on the delay generator so that it gives the delay at each level. The supply ramps in
+1 us. PWM stays low until 101 us, runs five periods, stops for 20 us, runs five periods and then
+25 us with Lx held at VDD, as in the cycles of reversed inductor current after a load step. While
+PWM runs, Lx undershoots to -0.7 V for a fixed 5 ns. It prints
+
+- v_detec and v_pd against the preset node at the first PWM falling edge and at the first after
+  the pause (first_error_mv and restart_error_mv, the larger of the two differences),
+- the delay of the first period after the release (preset_delay_ns),
+- the highest v_detec against the preset node while Lx is held high (held_over_mv), and the
+  delay in the last period there (held_delay_ns).
+
+The bench keeps the default solver, as the bias bench does. With KLU the schematic stopped on a
+time step too small at the bias core's nbias at ff_cold. It takes a 20 ns step cap.
 
 Mismatch bench
 ~~~~~~~~~~~~~~
@@ -1446,13 +1770,14 @@ fails for delay_generator.
 Rules for parts not built yet
 -----------------------------
 
-The second plan review found three cases in parts that come later. Their rules are set here.
+The second plan review found three cases in parts that come later. Two are now held by the
+preset bench, and their rules for the loop stand.
 
 - The power-on preset holds v_detec and the filter nodes until PWM falling edges arrive, and it
-  is armed again when PWM stops. The loop bench adds a start whose PWM begins 100 us after the
-  supply ramp (case R1).
+  is armed again when PWM stops (case R1). The preset bench holds both at every locked corner.
+  The late_start bench will start PWM 100 us after the supply ramp on the whole loop.
 - The load_step bench drives the inductor current of the real L-C response, which reverses
-  after a step from 0.6 A to 0.1 A. v_detec is clamped at a replica level that keeps the dead
-  time below 20 ns, and the preset sets that level (case R2).
+  after a step from 0.6 A to 0.1 A. v_detec is clamped at the preset level, which keeps the dead
+  time below 20 ns (case R2). The preset bench holds the clamp with Lx held high for 25 us.
 - The line_step bench runs at 0.1 A and 0.6 A in one run and prints the least gap, the least
   dead time and the greatest dead time of both (case R3).

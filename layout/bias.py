@@ -61,16 +61,17 @@ RAMPS = {"por_source": ("por_ramp", "nbias"), "idle_source": ("idle_ramp", "sink
 MATCHED = ("clamp_replica", "clamp", "preset_pull")
 P_ROW = ("level_replica", "preset_replica", "detec_switch", "middle_switch", "pd_switch")
 # Each logic column holds a PMOS over the NMOS that share its gate, so that the pins facing each
-# other across the channel belong to one net. The reset pair has no PMOS over it.
+# other across the channel belong to one net. The reset pair has no PMOS over it, and por_latch
+# stands right of por_inverter_p over no NMOS, its por_ramp strip next to the inverter's por strip.
 COLUMNS = [
-    ("release_p_por", ("release_n_por",)),
-    ("release_p_idle", ("release_n_idle",)),
-    ("por_inverter_p", ("por_inverter_n",)),
-    ("idle_buffer_p", ("idle_buffer_n",)),
-    ("idle_sense_p", ("idle_sense_n",)),
-    (None, ("idle_reset", "idle_reset_late")),
-    ("edge_delay_p", ("edge_delay_n",)),
-    ("edge_inverter_p", ("edge_inverter_n",)),
+    (("release_p_por",), ("release_n_por",)),
+    (("release_p_idle",), ("release_n_idle",)),
+    (("por_inverter_p", "por_latch"), ("por_inverter_n",)),
+    (("idle_buffer_p",), ("idle_buffer_n",)),
+    (("idle_sense_p",), ("idle_sense_n",)),
+    ((), ("idle_reset", "idle_reset_late")),
+    (("edge_delay_p",), ("edge_delay_n",)),
+    (("edge_inverter_p",), ("edge_inverter_n",)),
 ]
 # Nets on the left strip, the gate and the right strip of each one-finger device.
 TERMINALS = {
@@ -88,6 +89,7 @@ TERMINALS = {
     "release_n_idle": ("release", "idle", "VSS"),
     "por_inverter_p": ("VDD", "por_ramp", "por"),
     "por_inverter_n": ("VSS", "por_ramp", "por"),
+    "por_latch": ("por_ramp", "por", "VDD"),
     "idle_buffer_p": ("idle", "active", "VDD"),
     "idle_buffer_n": ("idle", "active", "VSS"),
     "idle_sense_p": ("active", "idle_ramp", "VDD"),
@@ -114,20 +116,22 @@ def units(name):
     return SIZES[name]["units"]
 
 
-def transistor(name):
+def transistor(name, single=True):
     entry = SIZES[name]
     if entry["kind"] not in ("nmos", "pmos"):
         raise ValueError(f"{name}: a {entry['kind']} is no transistor")
-    if entry["fingers"] != 1:
-        raise ValueError(f"{name}: the layout wires one finger, the sizes ask for {entry['fingers']}")
+    fingers = entry["fingers"]
+    if single and fingers != 1:
+        raise ValueError(f"{name}: the layout wires one finger, the sizes ask for {fingers}")
     width, length = entry["width_um"], entry["length_um"]
     # The kit's PCell leaves out the contacts of a narrow finger off the 10 nm grid.
-    if width < 0.3 and abs(width * 100 - round(width * 100)) > 1e-6:
-        raise ValueError(f"{name}: width {width} um draws a broken device")
-    key = (entry["kind"], width, length)
+    finger = width / fingers
+    if finger < 0.3 and abs(finger * 100 - round(finger * 100)) > 1e-6:
+        raise ValueError(f"{name}: fingers {finger:g} um wide draw a broken device")
+    key = (entry["kind"], width, length, fingers)
     if key not in cells:
         model = {"nmos": "nmosHV", "pmos": "pmosHV"}[entry["kind"]]
-        cells[key] = pcell(layout, model, w=um(width), l=um(length), ng="1")
+        cells[key] = pcell(layout, model, w=um(width), l=um(length), ng=str(fingers))
     return cells[key]
 
 
@@ -158,6 +162,10 @@ def gate_offset(cell):
 
 def spacing(cell):
     return TURNED_GAP if turned(cell) else GAP
+
+
+def row_width(names):
+    return sum(active(transistor(name)).width() for name in names) + ROW_GAP * max(len(names) - 1, 0)
 
 
 def wire_to(name, y, span):
@@ -257,13 +265,21 @@ pmos_bus = tie(top, "ntap1", pmos_bus_left, pmos_bus_bottom, pmos_bus_left + TAP
 strip_bottom = pmos_top + TAP_CLEAR
 rail_y = strip_bottom + TAP + TAP_CLEAR
 rail_names = ("rail_bottom", "rail_top")
-rails = dict(zip(rail_names, row(top, [transistor(name) for name in rail_names], pmos_left, rail_y, ROW_GAP)))
+rail_cells = [transistor("rail_bottom"), transistor("rail_top", single=False)]
+rails = dict(zip(rail_names, row(top, rail_cells, pmos_left, rail_y, ROW_GAP)))
 for name in rail_names:
     device = rails[name]
-    device.strap(device.gate_bar(), [device.drains[0]])
+    device.strap(device.gate_bar(), device.drains)
 
 # VOFF
-voff = bridge(top, rails["rail_bottom"].drains[0], rails["rail_top"].sources[0])
+rail_top_sources = rails["rail_top"].sources
+voff = bridge(top, rails["rail_bottom"].drains[0], rail_top_sources[0])
+# The sizer splits rail_top into fingers above 10 um. The gate bar and the drain straps hold the
+# channel's top edge, so the further sources join under it.
+if len(rail_top_sources) > 1:
+    for strip in rail_top_sources:
+        stub(top, strip, rail_y - 0.6)
+    top.box("Metal1", rail_top_sources[0].left, rail_y - 0.6, rail_top_sources[-1].right, rail_y - 0.3)
 
 # VSW
 rail_top_drain = rails["rail_top"].drains[0]
@@ -529,11 +545,10 @@ matched_names = ordered(MATCHED)
 matched_cell = shared(MATCHED)
 row_left = TAP + len(matched_names) * (active(matched_cell).width() + MATCH_GAP) - MATCH_GAP + ROW_GAP
 column_x = []
-x = row_left + sum(active(transistor(name)).width() + ROW_GAP for name in P_ROW)
-for p_name, n_names in COLUMNS:
+x = row_left + row_width(P_ROW) + ROW_GAP
+for p_names, n_names in COLUMNS:
     column_x.append(x)
-    n_width = sum(active(transistor(name)).width() + ROW_GAP for name in n_names) - ROW_GAP
-    x += max(n_width, active(transistor(p_name)).width() if p_name else 0.0) + ROW_GAP
+    x += max(row_width(p_names), row_width(n_names)) + ROW_GAP
 cell_right = max(top.cell.dbbox().right, resistor_right, x - ROW_GAP + TAP)
 
 
@@ -541,9 +556,8 @@ def preset_row(sheet, bottom):
     """Places the PMOS row on its channels' bottom edge; returns its (name, device) pairs and channel pins."""
     placed = list(zip(matched_names, row(sheet, [matched_cell] * len(matched_names), TAP, bottom, MATCH_GAP)))
     placed += zip(P_ROW, row(sheet, [transistor(name) for name in P_ROW], row_left, bottom, ROW_GAP))
-    for (p_name, _), left in zip(COLUMNS, column_x):
-        if p_name:
-            placed.append((p_name, row(sheet, [transistor(p_name)], left, bottom, ROW_GAP)[0]))
+    for (p_names, _), left in zip(COLUMNS, column_x):
+        placed += zip(p_names, row(sheet, [transistor(name) for name in p_names], left, bottom, ROW_GAP))
     pins = []
     for name, device in placed:
         if name == "dummy":
