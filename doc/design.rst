@@ -1076,7 +1076,11 @@ PWM runs, Lx undershoots to -0.7 V for a fixed 5 ns. It prints
   delay in the last period there (held_delay_ns).
 
 The bench keeps the default solver, as the bias bench does. With KLU the schematic stopped on a
-time step too small at the bias core's nbias at ff_cold. It takes a 20 ns step cap.
+time step too small at the bias core's nbias at ff_cold. It takes a 100 ns step cap, since the
+PWM and Lx edges set the steps while PWM runs. On the schematic at tt a 1 ns cap gave a preset
+delay of 12.0665 ns and a clamped delay of 9.6112 ns against 12.0666 ns and 9.6123 ns with a
+20 ns cap, and on the extracted cells at tt the 100 ns cap gave 13.011 ns and 10.477 ns against
+13.012 ns and 10.474 ns with 20 ns, in 205 s against about 250 s.
 
 Mismatch bench
 ~~~~~~~~~~~~~~
@@ -1695,10 +1699,12 @@ Layout
 ------
 
 The cells are drawn from the SG13_dev PCells and the sizes in ``build/sizing/sizes.json``, by
-``layout/detector.py``, ``layout/bias.py`` and ``layout/delay_generator.py``. At the sizes of this commit the detector is
-87.7 um by 45.6 um, 4000 um2, and the bias cell is 73.9 um by 64.4 um, 4755 um2, with 69 devices
-in its extracted netlist. Each extracted netlist holds one device for each finger and resistor
-segment, and the shorted dummies.
+``layout/detector.py``, ``layout/bias.py``, ``layout/delay_generator.py`` and
+``layout/averaging_filter.py``. At the sizes of this commit, as ``make layouts`` reports them,
+the detector is 85.75 um by 45.61 um, 3911 um2, the bias cell 77.20 um by 78.62 um, 6069 um2,
+the delay generator 550 um2 and the averaging filter 93.30 um by 83.83 um, 7821 um2, together
+18351 um2 before the core's wiring. Each extracted netlist holds one device for each finger and
+resistor segment, and the shorted dummies.
 
 Detector
 ~~~~~~~~
@@ -1745,6 +1751,34 @@ Bias cell
 - Where two substrate ties abut, one is drawn 0.05 um short on that side and filled back out in
   diffusion and implant, so their contact arrays keep the 0.18 um spacing whatever the column
   heights.
+- level_sink stands in the NMOS output mirror with the other sinks. It shares the middle pair
+  with detector_sink, which now sits about 1.5 um off the mirror's centre.
+- por_source and idle_source hang on the pbias gate line in a small well above the rail stack,
+  and por_reset stands beside them, its gate on a Metal2 line that brings kick up from the
+  start-up row.
+- A band of about 10 um along the top of the cell holds the rest of the preset: a VSS rail, the
+  NMOS logic row, a four-track routing channel and a PMOS row under a VDD rail. The PMOS row
+  starts with clamp_replica, clamp and preset_pull, five, one and five units, common-centroid
+  with a dummy at each end, then the two replicas, the three switches and the logic's PMOS, each
+  above the NMOS that shares its gate.
+- por_cap, idle_cap and edge_cap hang from the band's VSS rail over the core resistor. idle_cap's
+  VDD plate takes VDD on Metal4 from the band's rail.
+- rail_top has two fingers at this commit's 10.1 um. Its drain between them ties to the gate bar
+  and its two sources join on Metal1 under the channel.
+
+Averaging filter
+~~~~~~~~~~~~~~~~
+
+- One row holds the input pairs, dummy, input, feedback, feedback, input, dummy for each section,
+  over one row of the mirrors, dummy, diode, out, out, diode, dummy. Each mirror unit lies on its
+  side under its pair unit, so one Metal1 line joins each pair of drains.
+- The four rppd strings stand in one row above the VSS rail, with a shorted dummy segment at each
+  end and one between the sections. The two strings of a section meet at its tail in the middle,
+  where ITAIL1 and ITAIL2 are labelled on Metal1.
+- The two capacitors lie over the devices, side by side or the second above the first, whichever
+  takes less area. At this commit's sizes they stand one above the other and share their Metal5
+  VDD plate.
+- Every port is labelled on metal in the top cell.
 
 Delay generator
 ~~~~~~~~~~~~~~~

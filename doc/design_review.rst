@@ -86,8 +86,11 @@ Findings of the architecture's review
      - Starting from v_pd at VDD took 23 us to 51 us with the dead time near 0 ns.
      - critical
      - A power-on preset to a replica level for a delay of about 30 ns.
-     - open, filter and loop: the preset comes with the filter, then the loop bench at every
-       corner and the cycle model in compare
+     - the preset bench at every locked corner on the extracted cells, rows preset_first (v_detec
+       and v_pd at the level at the first PWM falling edge) and preset_delay (its delay, at most
+       18 ns), and the sizer's cycle model, held to 20 us and a least dead time of 1 ns at every
+       corner and load and printed by ``compare --schematic``. Open, loop: the loop bench at every
+       corner
    * - B3
      - An idle PSP103 device costs nearly as much as a switching one, so the CI budget was too
        low.
@@ -105,7 +108,11 @@ Findings of the architecture's review
      - Two sections at 180 kHz give 30.06 dB, not 33 dB.
      - minor
      - fc at most 151 kHz at ff_cold.
-     - open, averaging filter: filter_ac at every corner and the sizer's attenuation row
+     - the sizer's limits on each section's fc (151 kHz) and the attenuation (33 dB) at every
+       locked corner, ``tests/test_filter.py`` against a hand calculation of two equal sections,
+       the filter_ac bench at every locked corner on the extracted filter (row
+       filter_attenuation, row filter_bandwidth), and the rows filter.fc_khz and filter.atten_db of
+       ``compare --schematic``
 
 Cases of the second review of the plan
 --------------------------------------
@@ -125,15 +132,19 @@ Cases of the second review of the plan
      - critical
      - The preset holds until PWM falling edges arrive and is armed again when PWM stops. The
        held start is the late_start bench (F3).
-     - open, filter and loop: the preset bench and the late_start bench. A run of the bias and
-       detector with PWM held low (below) shows the rise.
+     - the preset bench at every locked corner on the extracted cells: PWM low for 100 us after
+       the ramp, then rows preset_first and preset_rearm (v_detec and v_pd at the level at the
+       first falling edge, and again after a 20 us pause). Open, loop: the late_start bench. A run
+       of the bias and detector with PWM held low (below) shows the rise.
    * - R2
      - At a load step from 0.6 A to 0.1 A the real L-C current turns negative, Lx stays high at
        the falling edges, and M9 winds v_detec up. The bench's triangular source never reverses.
      - major
      - load_step drives the inductor current of the real L-C response, and v_detec is clamped
        at a replica level that keeps the dead time below 20 ns.
-     - open, filter and loop: the clamp comes with the preset, then the load_step rows. An
+     - the preset bench with Lx held high for 25 us while PWM runs, rows preset_clamp (the
+       highest v_detec at or below the level) and preset_clamp_delay (the delay there at most
+       18 ns), at every locked corner on the extracted cells. Open, load_step: its rows. An
        averaged L-C run (below) shows the reversal.
    * - R3
      - The line_step rows are judged at one load, although the regulated dead time depends on
@@ -193,7 +204,10 @@ Findings after the first block
      - major
      - One level for both, above the longest regulated dead time and below 20 ns less the chain
        offsets, with the clamp's current counted in the balance.
-     - open, filter: the preset bench, the load_step rows and the start-up prediction
+     - the sizer's limits at every locked corner (the preset's delay at most 18 ns and 10 %
+       above the longest regulated dead time, with the clamp's current counted in the balance),
+       the preset bench's rows preset_delay and preset_clamp_delay, the cycle model from that
+       level in ``compare --schematic``. Open, load_step: its rows
    * - F3
      - A second start with PWM held for 100 us inside the loop bench makes startup_us at least
        102 us.

@@ -9,7 +9,9 @@
 Vdd vdd 0 3.3
 Vpwm pwm 0 0
 Vlx lx 0 3.3
-XBIAS vdd 0 idet iwin vdd vdd vsw voff bias
+* The bias cell's preset acts on a node of its own here, so the run shows the case as the review
+* found it, before the preset held v_detec.
+XBIAS vdd 0 idet iwin vdd vdd vsw voff pwm held held held bias
 XDUT vdd 0 idet iwin vsw voff pwm lx vdetec detector
 
 * v_detec starts near the level that the preset will set
