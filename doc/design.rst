@@ -79,7 +79,7 @@ Circuit
    * - detector
      - M10, R_D, C_detec
      - M10 discharges C_detec while Lx is below ground, through R_D, one rhigh segment of about
-       10 kOhm from its source to S. C_detec is a 2 pF MIM returned to VDD.
+       10 kOhm from its source to S. C_detec is a 1.5 pF MIM returned to VDD.
    * - on-off switch
      - M11, M12, M13
      - M11 and M12 in series connect Lx to M10's source node S during the window. M13 holds S
@@ -165,9 +165,9 @@ input from ``closed`` on the VDD side, which gives it about 2 V of gate drive.
 Supply steps
 ~~~~~~~~~~~~
 
-C_detec returns to VDD, as the filter capacitors will. A step on VDD then carries v_detec with
+C_detec returns to VDD, as the filter capacitors do. A step on VDD then carries v_detec with
 it, so the starving PMOS sees no change in gate drive. Returned to ground, C_detec would hold
-v_detec still, and M9 would need 0.33 V * C_detec / I_M9, about 13 us for our 2 pF, to correct a
+v_detec still, and M9 would need 0.33 V * C_detec / I_M9, about 9 us for our 1.5 pF, to correct a
 10 % step (second plan review, case R4).
 
 Bias cell
@@ -1191,8 +1191,11 @@ Predicted against ngspice
 -------------------------
 
 ``azuvane compare --schematic`` runs the detector bench at tt on the schematic netlists, once
-for each load, the bias bench once, the mismatch bench at seeds 1 to 40 and the delay bench
-once, and prints each figure that the sizer predicts beside its ngspice figure. A row misses
+for each load, the bias bench once, the mismatch bench at seeds 1 to 40, the delay bench once,
+the filter bench once, the filter mismatch bench at seeds 1 to 40 and the preset bench once, and
+prints each figure that the sizer predicts beside its ngspice figure. Beside the preset bench it
+prints the cycle model's start-up at tt, which no bench measures yet. With ``--rows detector`` it
+runs the detector bench alone, as the balance-factor fault needs (finding N1). A row misses
 when the two differ by more than 15 %. The fit check compares the fitted square law with the
 table at M10's clamp point. The command exits 1 on a miss that ``signoff/pending`` does not list
 by its exact row name (``azuvane:predict:detector.balance_ns@0.1A``, say), and also when a listed
@@ -1312,6 +1315,41 @@ The balance-factor fault drops the 1/2 from the balance equation (``tests/faults
 balance_factor.patch``). It leaves the fit alone, so the fit check stays OK while the predicted
 balance falls to about half the ngspice figure and both balance rows miss. A pytest plants it in
 a copy, and so does the faults check of ``signoff run``.
+
+The filter and preset rows below come from ``azuvane compare --schematic`` in the working folder
+on the sources of commit 484ba4c. The detector, bias and delay rows of that run kept their
+verdicts except the tail share at 0.6 A, which read 1.40 % against 0.63 % predicted and is listed
+again as a miss. The detector bench's VDD current now carries the preset's two chains, its idle
+source and its edge logic, 6.37 uA against 6.08 uA predicted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - predicted
+     - ngspice
+   * - filter.fc_khz
+     - 67.83
+     - 73.23
+   * - filter.atten_db
+     - 39.2
+     - 38.09
+   * - filter.slew_v_per_us
+     - 0.4919
+     - 0.4472
+   * - filter.offset_sigma_mv
+     - 4.608
+     - 4.246 (40 samples)
+   * - preset.preset_drop_v
+     - 0.849
+     - 0.8568
+   * - preset.preset_delay_ns
+     - 11.47
+     - 12.07
+
+The same run printed the cycle model's start-up at tt, 7.5 us at 0.1 A and 11.5 us at 0.6 A, with
+least dead times of 5.30 ns and 3.22 ns, beside the preset bench's v_detec and v_pd within
+0.41 mV of the level at both first falling edges and 33.8 mV below it with Lx held high.
 
 Results
 -------
@@ -1520,6 +1558,160 @@ C_cap's node.
 
 The shortest delay at ss_hot is 2.28 ns, extracted, over the 2 ns that the delay_shortest row
 holds at ff_cold alone. At ff_cold it is 1.05 ns.
+
+Filter and preset results
+-------------------------
+
+These figures come from ``signoff run signoff/deadtime.toml`` in the working folder on the
+sources of commit 484ba4c, on the extracted cells (RC parasitics), beside the sizer's prediction
+at the same sizes. The preset bench then ran with a 20 ns step cap. Every filter and preset row
+holds at every locked corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - section fc predicted
+     - filter fc predicted
+     - filter fc extracted
+     - attenuation predicted
+     - attenuation extracted
+     - slew predicted
+     - slew extracted
+     - offset extracted
+     - filter current extracted
+   * - tt
+     - 107.0 kHz
+     - 67.8 kHz
+     - 72.4 kHz
+     - 39.20 dB
+     - 38.40 dB
+     - 0.492 V/us
+     - 0.440 V/us
+     - 1.08 mV
+     - 2.10 uA
+   * - ss_hot
+     - 81.4 kHz
+     - 51.8 kHz
+     - 55.7 kHz
+     - 43.86 dB
+     - 43.59 dB
+     - 0.360 V/us
+     - 0.321 V/us
+     - 1.47 mV
+     - 1.67 uA
+   * - ff_cold
+     - 135.0 kHz
+     - 85.2 kHz
+     - 92.6 kHz
+     - 35.28 dB
+     - 33.96 dB
+     - 0.619 V/us
+     - 0.559 V/us
+     - 1.08 mV
+     - 2.41 uA
+   * - ss_cold
+     - 91.3 kHz
+     - 57.9 kHz
+     - 62.6 kHz
+     - 41.93 dB
+     - 40.59 dB
+     - 0.479 V/us
+     - 0.417 V/us
+     - 0.36 mV
+     - 2.24 uA
+   * - ff_hot
+     - 118.9 kHz
+     - 75.4 kHz
+     - 81.6 kHz
+     - 37.39 dB
+     - 37.19 dB
+     - 0.448 V/us
+     - 0.400 V/us
+     - 2.06 mV
+     - 1.73 uA
+
+The specification's filter_attenuation row, at least 30 dB, holds with 3.96 dB to spare at
+ff_cold, the fastest corner. The extracted filter is 7 % to 9 % faster than predicted and slews
+10 % to 13 % slower. On the schematic at tt ``compare --schematic`` gives 73.2 kHz against 67.8 kHz
+and 0.447 V/us against 0.492 V/us, so most of the difference is the sizer's, and extraction lowers
+both by 1 % to 2 % at tt. The gain at 10 kHz lies between -0.10 dB and -0.17 dB. The predicted offset sigma of
+v_pd is 3.8 mV to 5.5 mV over the corners, and 40 mismatch samples of the schematic at tt gave
+4.25 mV against 4.61 mV predicted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - level below VDD predicted
+     - level below VDD extracted
+     - preset delay predicted
+     - preset delay extracted
+     - v_detec with Lx held high, below the level
+     - delay there
+     - power-on pulse ends
+   * - tt
+     - 0.849 V
+     - 0.857 V
+     - 11.47 ns
+     - 13.01 ns
+     - 33.5 mV
+     - 10.47 ns
+     - 3.16 us
+   * - ss_hot
+     - 0.796 V
+     - 0.804 V
+     - 13.86 ns
+     - 16.01 ns
+     - 38.7 mV
+     - 13.19 ns
+     - 4.15 us
+   * - ff_cold
+     - 0.843 V
+     - 0.850 V
+     - 9.98 ns
+     - 11.49 ns
+     - 29.4 mV
+     - 9.01 ns
+     - 2.54 us
+   * - ss_cold
+     - 0.957 V
+     - 0.965 V
+     - 12.68 ns
+     - 13.81 ns
+     - 29.7 mV
+     - 11.08 ns
+     - 2.98 us
+   * - ff_hot
+     - 0.682 V
+     - 0.690 V
+     - 11.20 ns
+     - 13.64 ns
+     - 38.1 mV
+     - 11.07 ns
+     - 3.44 us
+
+At the first PWM falling edge after 100 us of PWM held low, and again after the 20 us pause,
+v_detec and v_pd sit within 0.53 mV of the preset node at every corner. The extracted preset delay
+is 9 % to 22 % longer than the sizer's equation gives, largest at ff_hot, where C_cap's node takes
+the most of its wiring. It stays below the 18 ns ceiling, with 2 ns to spare at ss_hot. The
+power-on pulse ends 2.5 us to 4.2 us after the ramp starts, against 2.2 us to 3.1 us predicted,
+since the model starts the ramp at the end of the supply ramp rather than when the start-up's
+kick ends.
+
+The cycle model predicts start-up from the preset level in 7.2 us to 17.1 us, counted from the
+supply ramp's start, the longest at ss_hot and 0.6 A, with a least dead time on the way in of
+2.79 ns at ss_cold and 0.6 A, and a phase margin of 59 degrees at ff_cold and 0.1 A, the corner
+of largest loop gain (0.19 a period). The clamp's current at the regulated v_detec shortens the
+balance by 3.4 ns at ff_hot and 0.1 A, where the regulated v_detec lies 92 mV below the level and
+the clamp carries 13.5 nA, 31 % of I_M9, by 0.45 ns at ss_hot and 0.1 A and by less than 0.25 ns
+elsewhere. The loop bench will hold these figures once it exists.
+
+The core now draws, by the sizer at tt, 5.18 uA in the bias cell with the preset's two chains,
+0.13 uA more in the preset's idle source and edge logic while PWM runs, 0.63 uA in the detector,
+2.08 uA in the filter and 0.61 uA in the delay generator, 8.6 uA in all against the 20 uA of the
+supply_current row. The cells' areas add up to 18351 um2 before the core's wiring, against the
+area row's 30000 um2.
 
 PVT
 ---
