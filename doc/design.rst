@@ -1056,7 +1056,8 @@ low with the preset switches on a node of their own. v_detec comes from a source
        1 Ohm in a second run
 
 The transient runs take a 20 ns step cap. At tt on the schematic the slew rate came out
-0.447201 V/us with it and 0.447181 V/us with a 1 ns cap. The filter mismatch bench is the same
+0.447201 V/us with it and 0.447181 V/us with a 1 ns cap. The whole bench took 8 s at tt on the
+extracted cells in the sign-off run of commit 484ba4c. The filter mismatch bench is the same
 circuit at its operating point alone, run at seeds 1 to 40 by ``compare --schematic`` for the
 offset's sigma.
 
@@ -1080,7 +1081,8 @@ time step too small at the bias core's nbias at ff_cold. It takes a 100 ns step 
 PWM and Lx edges set the steps while PWM runs. On the schematic at tt a 1 ns cap gave a preset
 delay of 12.0665 ns and a clamped delay of 9.6112 ns against 12.0666 ns and 9.6123 ns with a
 20 ns cap, and on the extracted cells at tt the 100 ns cap gave 13.011 ns and 10.477 ns against
-13.012 ns and 10.474 ns with 20 ns, in 205 s against about 250 s.
+13.012 ns and 10.474 ns with 20 ns. The run took 205 s with a 100 ns cap on its own, and
+253 s with 20 ns in a sign-off run with three other runs beside it.
 
 Mismatch bench
 ~~~~~~~~~~~~~~

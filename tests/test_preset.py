@@ -1,14 +1,13 @@
 import json
 import math
 from pathlib import Path
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from azuvane import lookup, specs
 from azuvane.sizing import preset, sizes
-from azuvane.sizing.detector import SizingError, capacitance, threshold, value
+from azuvane.sizing.detector import SizingError, capacitance, threshold
 from azuvane.spice import corners
 
 ROOT = Path(__file__).resolve().parents[1]

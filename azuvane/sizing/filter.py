@@ -5,8 +5,8 @@ from scipy.optimize import brentq
 
 from azuvane import kit
 from azuvane.lookup import TableError
-from azuvane.sizing.bias import device_sigma, gm_over_id, sink
-from azuvane.sizing.detector import SizingError, capacitance, diode_vgs, mos, over_limits, rounded, value, worst
+from azuvane.sizing.bias import device_sigma, gm_over_id
+from azuvane.sizing.detector import SizingError, capacitance, diode_vgs, mos, over_limits, value, worst
 
 SECTIONS = ("first", "second")
 TAILS = {"first": "tail_sink_1", "second": "tail_sink_2"}

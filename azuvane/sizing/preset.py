@@ -5,7 +5,7 @@ from scipy.optimize import brentq
 
 from azuvane.sizing import delay
 from azuvane.sizing.detector import (
-    SizingError, capacitance, diode_vgs, mos, over_limits, period_s, threshold, value, worst,
+    SizingError, capacitance, diode_vgs, mos, over_limits, period_s, threshold, value,
 )
 
 COMPARED = ("preset_drop_v", "preset_delay_ns")

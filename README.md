@@ -5,9 +5,10 @@ azuvane sizes, draws and signs off the analog dead-time controller of a synchron
 regulates the dead time of the Lx falling edge by watching the undershoot on Lx.
 
 The blocks built so far are the undershoot detector with its on-off switch, the bias cell that
-feeds it its currents and the switch rail, and the delay generator that turns v_pd into the
-delay of the Q2 turn-on, all sized by the tool from ngspice device tables and the kit's model
-files. The design note is in `doc/design.rst` and the project's review table in
+feeds it its currents and the switch rail and holds the power-on preset and the wind-up clamp,
+the averaging filter that carries v_detec to v_pd, and the delay generator that turns v_pd into
+the delay of the Q2 turn-on, all sized by the tool from ngspice device tables and the kit's
+model files. The design note is in `doc/design.rst` and the project's review table in
 `doc/design_review.rst`.
 
 ## Getting started
@@ -30,8 +31,8 @@ The `azuvane` command is installed in `.venv` by `make`.
 | command | what it does |
 |---|---|
 | `azuvane tables` | ngspice DC sweeps of sg13_hv_nmos and sg13_hv_pmos at each locked corner into `build/tables/` |
-| `azuvane size` | sizes the bias cell, the detector and the delay generator from `specs/` and the tables into `build/sizing/sizes.json` and `predicted.json`, and exits 1 on a missed limit that `signoff/pending` does not list as `azuvane:miss:limit.FIGURE@CORNER` |
-| `azuvane compare --schematic` | runs the detector, bias, mismatch and delay benches at tt on the schematics and prints each predicted figure beside its ngspice figure, OK or MISS at 15 % |
+| `azuvane size` | sizes the bias cell with its preset, the detector, the averaging filter and the delay generator from `specs/` and the tables into `build/sizing/sizes.json` and `predicted.json`, with the start-up cycle model, and exits 1 on a missed limit that `signoff/pending` does not list as `azuvane:miss:limit.FIGURE@CORNER` |
+| `azuvane compare --schematic` | runs the detector, bias, mismatch, delay, filter, filter mismatch and preset benches at tt on the schematics and prints each predicted figure beside its ngspice figure, OK or MISS at 15 %; `--rows detector` runs the detector bench alone |
 | `azuvane corners` | `signoff sim` of the detector, bias and delay benches at the 27 PVT points into `doc/corners.rst` and the `azuvane:crossing:` rows of `signoff/pending`, outside CI; `make corners` runs it |
 
 `compare --schematic` exits 1 on a miss that `signoff/pending` does not list as
