@@ -320,6 +320,58 @@ Finding at the crossing corners
      - the bias bench at the five corners with KLU and with the default solver and a 1 ns cap,
        and ``tests/test_bias.py`` (the spare current against an ngspice operating point)
 
+Findings before the loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - Mismatch rows at three corners would have taken 89 minutes on 2 cores. That half does not
+       hold, since signoff judges a mismatch row at the typical corner. The budget half holds:
+       the stages outside the spec benches took longer than planned.
+     - major
+     - The budget is kept as wall time on 2 cores per stage, and the balance-factor fault runs
+       the detector's compare rows alone.
+     - ``compare --rows detector``, which the fault's command and ``tests/test_balance_fault.py``
+       use, and ``tests/test_compare.py`` for the option. ``.ci/run`` prints each stage's time.
+       Open, loop: the measured loop run
+   * - N2
+     - Benches from the regulated state set only v_detec and the filter nodes, so at the
+       operating point the activity detector arms the preset and pulls the nodes to its level.
+     - critical
+     - The regulated state also sets the activity detector's capacitor, the power-on output and
+       the bias nodes, and each such bench prints v_detec over its first five cycles.
+     - open, loop: the loop sizer's regulated state and the first-cycles rows. The activity
+       detector that makes the case real is built (idle_ramp in the bias cell).
+   * - N3
+     - The shared preset and clamp level's delay lies inside the dead_time row, so a loop stuck
+       at the preset or the clamp passes every locked row.
+     - major
+     - Rows of our own on the loop and late_start benches hold the release and the settled
+       v_detec.
+     - open, loop and late_start. The preset bench holds the level's delay at 10 ns to 18 ns.
+   * - N4
+     - A mismatch sample settles with a time constant near 9 us, so a 10 us run reads sigma low,
+       and the plan predicted sigma from the starving PMOS, which the integrator cancels.
+     - major
+     - Each sample runs until it settles or is corrected to zero net charge, and sigma is
+       predicted from I_M9, M10 against its replica, R_B, the switch drop and the clamp's leak.
+     - open, mc bench. The sizer predicts the clamp's current at the regulated v_detec.
+   * - N5
+     - With the M10 bias fault the delay falls to its shortest, and chains that differ by less
+       than the 2 ns taken leave a positive gap, so nonoverlap may not catch the fault.
+     - major
+     - The chain difference is measured on the gate drive bench, and delay_shortest is tightened
+       to it less 0.3 ns.
+     - open, gate drive
+
 Runs behind the second review
 -----------------------------
 
