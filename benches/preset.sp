@@ -34,14 +34,14 @@ XDELAY vdd vss pwm vpd vctrl delay_generator
 Cload vctrl 0 10f
 
 * The bench keeps the default solver, as the bias bench does. With KLU the schematic stopped on a
-* time step too small at the bias core's nbias at ff_cold. The step cap is 100 ns, since the PWM
-* and Lx edges set the steps while PWM runs and the long holds need no finer one.
+* time step too small at the bias core's nbias at ff_cold. A 100 ns step cap stopped the same way
+* on the extracted cells at ff_cold, at a tail node of the filter, so the cap is 20 ns.
 .options rshunt=1e12
 .options reltol=1e-4
 
 .control
 set num_threads=1
-tran 2n 157u 0 100n
+tran 2n 157u 0 20n
 
 * FIRST FALLING EDGE
 let half = v(vdd)[length(v(vdd)) - 1]/2

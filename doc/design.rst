@@ -1077,12 +1077,13 @@ PWM runs, Lx undershoots to -0.7 V for a fixed 5 ns. It prints
   delay in the last period there (held_delay_ns).
 
 The bench keeps the default solver, as the bias bench does. With KLU the schematic stopped on a
-time step too small at the bias core's nbias at ff_cold. It takes a 100 ns step cap, since the
-PWM and Lx edges set the steps while PWM runs. On the schematic at tt a 1 ns cap gave a preset
-delay of 12.0665 ns and a clamped delay of 9.6112 ns against 12.0666 ns and 9.6123 ns with a
-20 ns cap, and on the extracted cells at tt the 100 ns cap gave 13.011 ns and 10.477 ns against
-13.012 ns and 10.474 ns with 20 ns. The run took 205 s with a 100 ns cap on its own, and
-253 s with 20 ns in a sign-off run with three other runs beside it.
+time step too small at the bias core's nbias at ff_cold. It takes a 20 ns step cap. On the
+schematic at tt a 1 ns cap gave a preset delay of 12.0665 ns and a clamped delay of 9.6112 ns
+against 12.0666 ns and 9.6123 ns with 20 ns. A 100 ns cap gave the same figures within 4 ps on
+the extracted cells at tt, but in the clean-clone CI run of commit 91685b8 it stopped on a time
+step too small at a filter tail node at ff_cold, 151.5 us in, where the same extracted cells ran
+to the end with 20 ns (279 s) and with 50 ns (246 s). We keep 20 ns, with which every corner
+ran in the sign-off run of commit 484ba4c.
 
 Mismatch bench
 ~~~~~~~~~~~~~~
