@@ -5,7 +5,7 @@ from scipy.optimize import brentq
 
 from azuvane import kit
 from azuvane.lookup import TableError
-from azuvane.sizing.bias import device_sigma, gm_over_id
+from azuvane.sizing.bias import device_sigma, gm_over_id, string_resistance
 from azuvane.sizing.detector import SizingError, capacitance, diode_vgs, mos, over_limits, value, worst
 
 SECTIONS = ("first", "second")
@@ -45,10 +45,6 @@ def assemble(resistor_um, cap_um):
 
 
 # OPERATING POINT
-
-def string_resistance(model, size, temp_c):
-    return size["units"] * kit.resistance(model, size["width_um"], size["length_um"], temp_c)
-
 
 def half_point(tables, sizes, section, vdd, level, tail_a):
     """One half of the balanced follower with input and output at this level: the pair's source,
